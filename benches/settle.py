@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# settle.py - gain-4 step settling and OTA saturation margin
+# ----------------------------------------------------------------------------
+# Runs one transient for each input CM: samples at -FS, then one at +FS whose
+# amplification phase is held for 400 ns to give its final value. The OTA's
+# devices are found by their nets in the simulated netlist, so the same bench
+# serves the schematic and the extracted core.
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import settling  # noqa: E402
+from waveform import WaveformError, read_wrdata, value_at  # noqa: E402
+
+# ---- stimulus ---------------------------------------------------------------
+
+INPUT_CMS = (0.85, 0.90, 0.95)
+STEP_IN = 0.1           # V differential at the input, FS/2 at gain 4
+PERIOD = 100e-9
+PHASE = 47e-9           # 50 % to 50 %
+PHI2_DELAY = 50e-9      # phi2 rise after phi1 rise
+FIRST_RISE = 1e-9
+EDGE = 0.2e-9
+STEP_PERIOD = 6         # periods 0 to 5 at -FS, period 6 at +FS
+HOLD = 400e-9
+JUDGED_FROM = 3         # saturation read from this period on
+
+# ---- OTA devices by their nets ----------------------------------------------
+# Nets are those of the flat core: a net inside the OTA is xota_NAME, as an
+# extracted layout names it.
+
+CORE = "hinro_core"
+PREFIX = ["xpga", "xcore"]
+ROLES = {
+    "n_tail":     {"d": "xota_tail", "s": "vss"},
+    "n_input":    {"s": "xota_tail", "g": ("inp", "inn")},
+    "n_cascode":  {"s": ("xota_xp", "xota_xn"), "d": ("outp", "outn")},
+    "p_cascode":  {"d": ("outp", "outn"), "s": ("xota_yp", "xota_yn")},
+    "p_load":     {"d": ("xota_yp", "xota_yn"), "s": "vdd"},
+    "p_input":    {"s": "xota_ptail", "d": ("xota_xp", "xota_xn")},
+    "p_tail":     {"d": "xota_ptail", "s": "vdd"},
+}
+
+
+def ota_devices(netlist):
+    devices = settling.flat_devices(settling.read_subcircuits(Path(netlist).read_text(errors="replace")), CORE)
+    chosen = {}
+    for role, want in ROLES.items():
+        found = settling.find_devices(devices, want)
+        if not found:
+            raise WaveformError(f"no OTA device for the role {role} ({want}) in {netlist}")
+        for path, _, model in found:
+            chosen[settling.ngspice_name(PREFIX, path, model)] = role
+    return chosen
+
+
+# ---- deck -------------------------------------------------------------------
+
+def clock(rise_times, widths, vdd, inverted=False):
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = [(0.0, low)]
+    for rise, width in zip(rise_times, widths):
+        start = rise - EDGE / 2
+        stop = rise + width - EDGE / 2
+        points += [(start, low), (start + EDGE, high), (stop, high), (stop + EDGE, low)]
+    return " ".join(f"{time * 1e9:.4f}n {level:.4g}" for time, level in points)
+
+
+def input_wave(cm, sign):
+    """-FS until 60 ns into the period before the step, then +FS."""
+    change = (STEP_PERIOD - 1) * PERIOD + 60e-9
+    start, end = cm - sign * STEP_IN / 2, cm + sign * STEP_IN / 2
+    return f"0n {start:.4f} {change * 1e9:.1f}n {start:.4f} {change * 1e9 + 1:.1f}n {end:.4f}"
+
+
+def deck(cm, vdd, devices, t_end):
+    rises1 = [FIRST_RISE + n * PERIOD for n in range(STEP_PERIOD + 1)]
+    rises2 = [rise + PHI2_DELAY for rise in rises1]
+    widths2 = [PHASE] * STEP_PERIOD + [HOLD]
+    vectors = [f"@{name}[{quantity}]" for name in devices for quantity in ("vds", "vdsat")]
+    lines = [
+        f"* settle at input CM {cm} V",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'benches' / 'pga_supply.inc'}",
+        f".include {ROOT / 'benches' / 'pga_load.inc'}",
+        f"vphi1  phi1  0 pwl({clock(rises1, [PHASE] * len(rises1), vdd)})",
+        "rphi1  phi1  phi1_r 100",
+        f"vphi2  phi2  0 pwl({clock(rises2, widths2, vdd)})",
+        "rphi2  phi2  phi2_r 100",
+        f"vphi2b phi2b 0 pwl({clock(rises2, widths2, vdd, inverted=True)})",
+        "rphi2b phi2b phi2b_r 100",
+        f"vinp   ips   0 pwl({input_wave(cm, +1)})",
+        f"vinn   ins   0 pwl({input_wave(cm, -1)})",
+        "rinp   ips   inp_r 1k",
+        "rinn   ins   inn_r 1k",
+        f"vg1    g1s   0 {vdd}",
+        "vg0    g0s   0 0",
+        f"vrst   rsts  0 pwl(0n 0 20n 0 21n {vdd})",
+        "rg1    g1s   g1_r 1k",
+        "rg0    g0s   g0_r 1k",
+        "rrst   rsts  rstn_r 1k",
+        f".tran 0.05n {t_end * 1e9:.1f}n",
+        ".save v(phi1) v(phi2) v(cp) v(cn) v(outp) v(outn) " + " ".join(vectors),
+        ".control",
+        "run",
+        "wrdata settle.txt v(phi1) v(phi2) v(cp) v(cn) v(outp) v(outn)",
+        "wrdata devices.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ---- one input CM ------------------------------------------------------------
+
+def run_one(cm, vdd, devices, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    t_end = FIRST_RISE + STEP_PERIOD * PERIOD + PHI2_DELAY + HOLD + 2e-9
+    (folder / "settle.sp").write_text(deck(cm, vdd, devices, t_end))
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, timeout=3600)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if done.returncode != 0 or "Error" in text or "Timestep too small" in text:
+        raise WaveformError(f"ngspice failed at input CM {cm} V; see {folder / 'ngspice.log'}")
+
+    waves = read_wrdata(folder / "settle.txt", ["phi1", "phi2", "cp", "cn", "outp", "outn"], t_end - 1e-9)
+    time = waves["time"]
+    out = waves["cp"] - waves["cn"]
+    starts = settling.phase_starts(time, waves["phi2"], vdd)
+    if len(starts) != STEP_PERIOD + 1:
+        raise WaveformError(f"{len(starts)} amplification phases, expected {STEP_PERIOD + 1}")
+    step_start = starts[-1]
+    initial = value_at(time, out, step_start - 1e-9)
+    final = value_at(time, out, step_start + HOLD - 1e-9)
+    error = settling.settling_error_pct(time, out, step_start, final, initial)
+
+    phase = (time >= step_start) & (time <= step_start + PHASE)
+    vout_min = float(min(waves["outp"][phase].min(), waves["outn"][phase].min()))
+
+    names = [f"{name}_{quantity}" for name in devices for quantity in ("vds", "vdsat")]
+    params = read_wrdata(folder / "devices.txt", names, t_end - 1e-9)
+    rises1 = [FIRST_RISE + n * PERIOD for n in range(STEP_PERIOD + 1)]
+    instants = [start + 40e-9 for start in starts[JUDGED_FROM:]]
+    instants += [rise + PHASE - 0.5e-9 for rise in rises1[JUDGED_FROM:]]
+    margins = []
+    for name in devices:
+        vds = [value_at(params["time"], params[f"{name}_vds"], when) for when in instants]
+        vdsat = [value_at(params["time"], params[f"{name}_vdsat"], when) for when in instants]
+        margins.append(settling.saturation_margin_mv(vds, vdsat))
+    return error, settling.worst(margins, larger_is_worse=False), vout_min
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        devices = ota_devices(os.environ["SIGNOFF_NETLIST"])
+        results = [run_one(cm, vdd, devices, folder / f"cm{int(round(cm * 1000))}") for cm in INPUT_CMS]
+        error = settling.worst(result[0] for result in results)
+        margin = settling.worst((result[1] for result in results), larger_is_worse=False)
+        vout_min = settling.worst((result[2] for result in results), larger_is_worse=False)
+    except (WaveformError, subprocess.TimeoutExpired, KeyError) as problem:
+        print(f"settle.py: {problem}", file=sys.stderr)
+        return 1
+    print(f"err_pct = {error:.6g}")
+    print(f"sat_margin_mv = {margin:.6g}")
+    print(f"vout_min_v = {vout_min:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* hinro_pga.spice - switched-capacitor PGA top level
+* ----------------------------------------------------------------------------
+* Interconnect between the leaves is still schematic, so its wire loads are
+* labelled estimates (Cw*), about 0.1 fF/um of routing. The leaf cells come
+* from their own files, which a deck includes or the sign-off supplies.
+
+.subckt hinro_pga vdd vss inp inn outp outn vocm ibias phi1 phi2 g1 g0 rst_n
+
+* ---- gain controller ----
+xctrl  ck rst_n g1 g0 f4 f3 f2 f1 vdd vss hinro_ctrl
+
+* ---- phases ----
+xclk   vdd vss phi1 phi2 f4 f3 f2 f1 ck p1 p1b p1d p1db p2 p2b
++      fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1 hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
++      hinro_clkgen
+
+* ---- sampling network ----
+xsamp  vdd vss inp inn sump sumn outp outn vocm vsum p1 p1b p1d p1db p2 p2b
++      fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1 hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
++      hinro_samp
+
+* ---- OTA core ----
+* sump feeds the core's inverting input for outp, so the flip-around loop is negative.
+xcore  vdd vss ibias vocm vsum sumn sump outp outn p1 p1b p2 p2b hinro_core
+
+* ---- wire estimates ----
+Cwsump  sump vss 5f     $ wire estimate, 50 um
+Cwsumn  sumn vss 5f     $ wire estimate, 50 um
+Cwoutp  outp vss 10f    $ wire estimate, 100 um
+Cwoutn  outn vss 10f    $ wire estimate, 100 um
+Cwck    ck   vss 3f     $ wire estimate, 30 um
+.ends hinro_pga

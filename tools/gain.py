@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# gain.py - sampled gain, offset and function error
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from waveform import WaveformError, crossings, read_wrdata, value_at  # noqa: E402
+
+FULL_SCALE = 0.8        # V, differential peak to peak at the converter
+HOLD_READ = 1e-9        # s after phi2 falls, the converter capacitor holding
+GAIN_CODES = {(0, 0): 1, (0, 1): 2, (1, 0): 4, (1, 1): 4}
+
+
+# ---- sampling instants ------------------------------------------------------
+
+def periods(waves, vdd):
+    """(phi1 rise, phi1 fall, phi2 fall) of every whole period in the run."""
+    half = vdd / 2
+    rise1 = crossings(waves["time"], waves["phi1"], half, rising=True)
+    fall1 = crossings(waves["time"], waves["phi1"], half, rising=False)
+    fall2 = crossings(waves["time"], waves["phi2"], half, rising=False)
+    found = []
+    for start in rise1:
+        after1 = fall1[fall1 > start]
+        after2 = fall2[fall2 > start]
+        if len(after1) and len(after2) and after2[0] + HOLD_READ <= waves["time"][-1]:
+            found.append((start, after1[0], after2[0]))
+    if not found:
+        raise WaveformError("no whole clock period in the run")
+    return found
+
+
+def samples(waves, vdd):
+    """(input at the end of sampling, output held after amplification) per period, differential."""
+    time = waves["time"]
+    pairs = []
+    for _, sample_end, amplify_end in periods(waves, vdd):
+        vin = value_at(time, waves["ip"], sample_end) - value_at(time, waves["in"], sample_end)
+        vout = value_at(time, waves["cp"], amplify_end + HOLD_READ) - value_at(time, waves["cn"], amplify_end + HOLD_READ)
+        pairs.append((vin, vout))
+    return pairs
+
+
+# ---- gain bench -------------------------------------------------------------
+
+def gain_figures(pairs, nominal):
+    """Gain from the last positive and the last negative sample, its error and the output offset."""
+    positive = [pair for pair in pairs if pair[0] > 0]
+    negative = [pair for pair in pairs if pair[0] < 0]
+    if not positive or not negative:
+        raise WaveformError("the gain needs a positive and a negative input sample")
+    (vin_p, vout_p), (vin_n, vout_n) = positive[-1], negative[-1]
+    gain = (vout_p - vout_n) / (vin_p - vin_n)
+    return {"gain": gain, "err_pct": abs(gain / nominal - 1) * 100, "offset_mv": (vout_p + vout_n) / 2 * 1e3}
+
+
+# ---- function bench ---------------------------------------------------------
+
+def pin_codes(waves, vdd):
+    """The gain pins (g1, g0) read at every phi1 rise."""
+    half = vdd / 2
+    time = waves["time"]
+    return [(int(value_at(time, waves["g1"], start) > half), int(value_at(time, waves["g0"], start) > half))
+            for start, _, _ in periods(waves, vdd)]
+
+
+def expected_gains(codes, reset_gain=1):
+    """The gain in force in each period: a code is adopted at the third phi1 rise that reads it."""
+    gains, current = [], reset_gain
+    for index in range(len(codes)):
+        if index >= 2 and codes[index - 1] == codes[index - 2]:
+            current = GAIN_CODES[codes[index - 2]]
+        gains.append(current)
+    return gains
+
+
+def function_error_pct(pairs, gains, skip):
+    """Worst |output - gain x input| over the judged periods, in percent of full scale."""
+    if len(pairs) != len(gains) or len(pairs) <= skip:
+        raise WaveformError(f"{len(pairs)} samples for {len(gains)} gains, {skip} of them skipped")
+    errors = [abs(vout - gain * vin) / FULL_SCALE * 100 for (vin, vout), gain in zip(pairs[skip:], gains[skip:])]
+    return max(errors)
+
+
+# ---- command line -----------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("gain", "func"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--nominal", type=float, default=4.0)
+    parser.add_argument("--skip", type=int, default=3)
+    args = parser.parse_args(argv)
+    if not args.vdd == args.vdd:
+        parser.error("no supply given (--vdd or SIGNOFF_VDD)")
+    try:
+        if args.bench == "gain":
+            waves = read_wrdata(Path(args.dir) / "gain.txt", ["phi1", "phi2", "ip", "in", "cp", "cn"])
+            figures = gain_figures(samples(waves, args.vdd), args.nominal)
+        else:
+            waves = read_wrdata(Path(args.dir) / "func.txt", ["phi1", "phi2", "g1", "g0", "ip", "in", "cp", "cn"])
+            pairs = samples(waves, args.vdd)
+            figures = {"err_pct": function_error_pct(pairs, expected_gains(pin_codes(waves, args.vdd)), args.skip)}
+    except WaveformError as error:
+        print(f"gain.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
