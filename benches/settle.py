@@ -38,13 +38,13 @@ JUDGED_FROM = 3         # saturation read from this period on
 CORE = "hinro_core"
 PREFIX = ["xpga", "xcore"]
 ROLES = {
-    "n_tail":     {"d": "xota_tail", "s": "vss"},
-    "n_input":    {"s": "xota_tail", "g": ("inp", "inn")},
-    "n_cascode":  {"s": ("xota_xp", "xota_xn"), "d": ("outp", "outn")},
-    "p_cascode":  {"d": ("outp", "outn"), "s": ("xota_yp", "xota_yn")},
-    "p_load":     {"d": ("xota_yp", "xota_yn"), "s": "vdd"},
-    "p_input":    {"s": "xota_ptail", "d": ("xota_xp", "xota_xn")},
-    "p_tail":     {"d": "xota_ptail", "s": "vdd"},
+    "n_tail":    {"d": "xota_ntail", "s": "vss"},
+    "n_input":   {"s": "xota_ntail", "g": ("inp", "inn")},
+    "n_cascode": {"s": ("xota_cnp", "xota_cnn"), "d": ("outp", "outn")},
+    "p_cascode": {"s": ("xota_plp", "xota_pln"), "d": ("outp", "outn")},
+    "p_load":    {"d": ("xota_plp", "xota_pln"), "s": "vdd"},
+    "p_input":   {"s": "xota_ptail", "d": ("xota_cnp", "xota_cnn")},
+    "p_tail":    {"d": "xota_ptail", "s": "vdd"},
 }
 
 

@@ -1,0 +1,15 @@
+* ----------------------------------------------------------------------------
+* hinro_core.spice - OTA core with its CMFB and bias
+* ----------------------------------------------------------------------------
+
+.include hinro_ota.spice
+.include hinro_cmfb.spice
+.include hinro_bias.spice
+
+.subckt hinro_core vdd vss ibias vocm vsum inp inn outp outn p1 p1b p2 p2b
+
+xota  vdd vss inp inn outp outn vocm cmc vbn vbnc vbpc vbp vbpt vpcm p1 p1b hinro_ota
+xcmfb vdd vss outp outn vocm vcmb cmc p1 p1b p2 p2b hinro_cmfb
+xbias vdd vss ibias vbn vbnc vbpc vbp vbpt vpcm vcmb vsum hinro_bias
+
+.ends hinro_core
