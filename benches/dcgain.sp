@@ -3,43 +3,17 @@ hinro_core open-loop differential gain in a held amplification phase
 * dcgain.sp - open-loop gain of the core against output swing
 * ----------------------------------------------------------------------------
 
-.include ../spice/hinro_core.spice
+.include pga_supply.inc
+.include held_phi2.inc
+.include converter_load.inc
+.include core_dc.inc
 
-* ---- Supply, bias and reference ---------------------------------------------
+xcore vdd vss ibias vocm_r vsum inp inn outp outn phi1_r phi1b_r phi2_r phi2b_r hinro_core
 
-Vsupply  supply 0      {vdd}
-Rsupply  supply vdd    1
-Ibias    vdd    ibias  20u
-Rbias    vdd    ibias  10meg
-Vocm     ocm    0      0.9
-Rocm     ocm    vocm   1k
+* ---- Summing-node reset level at DC ----------------------------------------
 
-* ---- Clocks held in phi2 ----------------------------------------------------
-
-Rp1      p1     0      100
-Rp1b     p1b    vdd    100
-Rp2      p2     vdd    100
-Rp2b     p2b    0      100
-
-* ---- Core -------------------------------------------------------------------
-
-xcore vdd 0 ibias vocm vsum inp inn outp outn p1 p1b p2 p2b hinro_core
-
-* ---- DC paths of the switched-capacitor nodes --------------------------------
-
-* The 1 GH inductors give the floating nodes their reset levels at DC and are
-* open above a few hertz, so the PMOS gates follow the summing nodes on Cc.
 Lsump    inp    vsum   1g
 Lsumn    inn    vsum   1g
-Lgatep   xcore.xota.pgp xcore.vpcm 1g
-Lgaten   xcore.xota.pgn xcore.vpcm 1g
-
-* The CMFB gets its DC from (vocm - vcmb) across each sense capacitor, as the
-* refresh would give it. Pinning cmc itself would open the CM loop.
-Lcmp     outp   cmp    1g
-Ecmp     cmp    xcore.cmc vocm xcore.vcmb 1
-Lcmn     outn   cmn    1g
-Ecmn     cmn    xcore.cmc vocm xcore.vcmb 1
 
 * ---- Input drive ------------------------------------------------------------
 
@@ -54,14 +28,8 @@ Vacn     driven acn    dc 0 ac 0.5 180
 Ccoupp   acp    inp    1u
 Ccoupn   acn    inn    1u
 
-* ---- Load: converter switch and capacitor, feedback network ----------------
+* ---- Feedback network estimate ---------------------------------------------
 
-XTGNP    outp   p2     convp  0    sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTGPP    outp   p2b    convp  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XCCONVP  convp  0      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XTGNN    outn   p2     convn  0    sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTGPN    outn   p2b    convn  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XCCONVN  convn  0      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Cfbp     outp   0      200f   $ feedback network estimate
 Cfbn     outn   0      200f   $ feedback network estimate
 

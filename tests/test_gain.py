@@ -17,8 +17,8 @@ VDD = 1.8
 PERIOD = 100e-9
 
 
-def write_run(path, inputs, outputs, codes=None, step=0.1e-9):
-    """A clocked run as wrdata writes it: phi1 1-47 ns, phi2 50-97 ns, output held from phi2's fall."""
+def write_run(path, inputs, outputs, codes=None, step=0.1e-9, kick=0.0):
+    """A clocked run as wrdata writes it: phi1 1-47 ns, phi2 50-97 ns, the new output from phi2's rise."""
     count = len(inputs)
     time = np.arange(0, count * PERIOD + 5e-9, step)
     phase = np.mod(time, PERIOD)
@@ -26,7 +26,8 @@ def write_run(path, inputs, outputs, codes=None, step=0.1e-9):
     phi1 = np.where((phase >= 1e-9) & (phase < 47e-9), VDD, 0.0)
     phi2 = np.where((phase >= 50e-9) & (phase < 97e-9), VDD, 0.0)
     vin = np.array(inputs)[index]
-    held = np.where(phase >= 97e-9, np.array(outputs)[index], np.array([0.0] + list(outputs[:-1]))[index])
+    held = np.where(phase >= 50e-9, np.array(outputs)[index], np.array([0.0] + list(outputs[:-1]))[index])
+    held = held + np.where(phase >= 97.3e-9, kick, 0.0)
     columns = [phi1, phi2]
     if codes is not None:
         columns += [np.array([c[0] * VDD for c in codes])[index], np.array([c[1] * VDD for c in codes])[index]]
@@ -58,9 +59,15 @@ def test_gain_catches_factor_of_two_and_sign():
     assert gain.gain_figures(inverted, 4)["err_pct"] == pytest.approx(200)
 
 
-def test_gain_reads_the_held_sample_not_the_previous(tmp_path):
+def test_gain_reads_this_sample_not_the_previous(tmp_path):
     inputs = [0.1, -0.1]
     write_run(tmp_path / "gain.txt", inputs, [0.4, -0.4])
+    pairs = gain.samples(gain.read_wrdata(tmp_path / "gain.txt", ["phi1", "phi2", "ip", "in", "cp", "cn"]), VDD)
+    assert pairs == [pytest.approx((0.1, 0.4)), pytest.approx((-0.1, -0.4))]
+
+
+def test_gain_ignores_the_converter_switch_opening(tmp_path):
+    write_run(tmp_path / "gain.txt", [0.1, -0.1], [0.4, -0.4], kick=0.009)
     pairs = gain.samples(gain.read_wrdata(tmp_path / "gain.txt", ["phi1", "phi2", "ip", "in", "cp", "cn"]), VDD)
     assert pairs == [pytest.approx((0.1, 0.4)), pytest.approx((-0.1, -0.4))]
 

@@ -13,14 +13,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waveform import WaveformError, crossings, read_wrdata, value_at  # noqa: E402
 
 FULL_SCALE = 0.8        # V, differential peak to peak at the converter
-HOLD_READ = 1e-9        # s after phi2 falls, the converter capacitor holding
+READ_EARLY = 0.2e-9     # s before phi2's 50 % fall, as its edge begins
 GAIN_CODES = {(0, 0): 1, (0, 1): 2, (1, 0): 4, (1, 1): 4}
 
 
 # ---- sampling instants ------------------------------------------------------
 
 def periods(waves, vdd):
-    """(phi1 rise, phi1 fall, phi2 fall) of every whole period in the run."""
+    """(phi1 rise, phi1 fall, phi2 fall) of every whole period in the run.
+
+    The output is read on the converter capacitor as phi2 begins to fall,
+    while the converter switch is still closed. The charge that the switch
+    injects as it opens belongs to the converter, whose own sampling must
+    cancel it, and is left out of the amplifier's figures.
+    """
     half = vdd / 2
     rise1 = crossings(waves["time"], waves["phi1"], half, rising=True)
     fall1 = crossings(waves["time"], waves["phi1"], half, rising=False)
@@ -29,7 +35,7 @@ def periods(waves, vdd):
     for start in rise1:
         after1 = fall1[fall1 > start]
         after2 = fall2[fall2 > start]
-        if len(after1) and len(after2) and after2[0] + HOLD_READ <= waves["time"][-1]:
+        if len(after1) and len(after2):
             found.append((start, after1[0], after2[0]))
     if not found:
         raise WaveformError("no whole clock period in the run")
@@ -37,12 +43,13 @@ def periods(waves, vdd):
 
 
 def samples(waves, vdd):
-    """(input at the end of sampling, output held after amplification) per period, differential."""
+    """(input at the end of sampling, output at the end of amplification) per period, differential."""
     time = waves["time"]
     pairs = []
     for _, sample_end, amplify_end in periods(waves, vdd):
         vin = value_at(time, waves["ip"], sample_end) - value_at(time, waves["in"], sample_end)
-        vout = value_at(time, waves["cp"], amplify_end + HOLD_READ) - value_at(time, waves["cn"], amplify_end + HOLD_READ)
+        read = amplify_end - READ_EARLY
+        vout = value_at(time, waves["cp"], read) - value_at(time, waves["cn"], read)
         pairs.append((vin, vout))
     return pairs
 
