@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * hinro_pga.spice - switched-capacitor PGA top level
 * ----------------------------------------------------------------------------
-* Interconnect between the leaves is still schematic, so its wire loads are
-* labelled estimates (Cw*), about 0.1 fF/um of routing. The leaf cells come
-* from their own files, which a deck includes or the sign-off supplies.
+* The summing-node and output wire estimates sit in hinro_samp, beside the
+* capacitors they connect. The leaf cells come from their own files, which a
+* deck includes or the sign-off supplies.
 
 .subckt hinro_pga vdd vss inp inn outp outn vocm ibias phi1 phi2 g1 g0 rst_n
 
@@ -25,9 +25,5 @@ xsamp  vdd vss inp inn sump sumn outp outn vocm vsum p1 p1b p1d p1db p2 p2b
 xcore  vdd vss ibias vocm vsum sumn sump outp outn p1 p1b p2 p2b hinro_core
 
 * ---- wire estimates ----
-Cwsump  sump vss 5f     $ wire estimate, 50 um
-Cwsumn  sumn vss 5f     $ wire estimate, 50 um
-Cwoutp  outp vss 10f    $ wire estimate, 100 um
-Cwoutn  outn vss 10f    $ wire estimate, 100 um
 Cwck    ck   vss 3f     $ wire estimate, 30 um
 .ends hinro_pga
