@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD  := build
 BENCHES := logic func gain settle dcgain pm_diff pm_cmfb idd startup
 
-.PHONY: all rtl logic gmid test check bench signoff clean
+.PHONY: all rtl logic gmid records test check bench signoff clean
 
 all: rtl
 
@@ -28,6 +28,11 @@ logic:
 
 gmid:
 	$(PYTHON) tools/gmid.py
+
+# ---- Recorded runs outside CI -----------------------------------------------
+
+records: rtl
+	$(PYTHON) tools/records.py
 
 # ---- Checks -----------------------------------------------------------------
 

@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------------
 # settle.py - gain-4 step settling and OTA saturation margin
 # ----------------------------------------------------------------------------
-# Runs one transient for each input CM: samples at -FS, then one at +FS whose
-# amplification phase is held for 400 ns to give its final value. The OTA's
+# One transient steps the output from -FS to +FS at each input CM, the +FS
+# amplification phase held for 400 ns to give its final value. The OTA's
 # devices are found by their nets in the simulated netlist, so the same bench
 # serves the schematic and the extracted core.
 
@@ -27,9 +27,27 @@ PHASE = 47e-9           # 50 % to 50 %
 PHI2_DELAY = 50e-9      # phi2 rise after phi1 rise
 FIRST_RISE = 1e-9
 EDGE = 0.2e-9
-STEP_PERIOD = 6         # periods 0 to 5 at -FS, period 6 at +FS
+WARM_UP = 4             # periods at -FS before the first step
 HOLD = 400e-9
 JUDGED_FROM = 3         # saturation read from this period on
+INPUT_CHANGE = 60e-9    # into the period before, while phi2 holds the bottom plates
+
+
+def schedule():
+    """(phi1 rise, phi2 width, input CM, sign of the input, judged step) of every period.
+
+    After the warm-up each input CM gets a -FS sample and then a +FS sample
+    whose amplification phase is held, so one run covers the three CMs.
+    """
+    periods, rise = [], FIRST_RISE
+    for index, cm in enumerate(INPUT_CMS):
+        for _ in range(WARM_UP if index == 0 else 1):
+            periods.append((rise, PHASE, cm, -1, False))
+            rise += PERIOD
+        periods.append((rise, HOLD, cm, +1, True))
+        rise += PHI2_DELAY + HOLD + PERIOD - PHI2_DELAY - PHASE
+    return periods
+
 
 # ---- OTA devices by their nets ----------------------------------------------
 # Nets are those of the flat core: a net inside the OTA is xota_NAME, as an
@@ -72,20 +90,23 @@ def clock(rise_times, widths, vdd, inverted=False):
     return " ".join(f"{time * 1e9:.4f}n {level:.4g}" for time, level in points)
 
 
-def input_wave(cm, sign):
-    """-FS until 60 ns into the period before the step, then +FS."""
-    change = (STEP_PERIOD - 1) * PERIOD + 60e-9
-    start, end = cm - sign * STEP_IN / 2, cm + sign * STEP_IN / 2
-    return f"0n {start:.4f} {change * 1e9:.1f}n {start:.4f} {change * 1e9 + 1:.1f}n {end:.4f}"
+def input_wave(periods, side):
+    """Each period's level, set INPUT_CHANGE into the period before."""
+    level = lambda cm, sign: cm + side * sign * STEP_IN / 2
+    points = [(0.0, level(*periods[0][2:4]))]
+    for (before, _, cm0, sign0, _), (_, _, cm, sign, _) in zip(periods, periods[1:]):
+        change = before + INPUT_CHANGE
+        points += [(change, level(cm0, sign0)), (change + 1e-9, level(cm, sign))]
+    return " ".join(f"{time * 1e9:.4f}n {value:.4f}" for time, value in points)
 
 
-def deck(cm, vdd, devices, t_end):
-    rises1 = [FIRST_RISE + n * PERIOD for n in range(STEP_PERIOD + 1)]
+def deck(periods, vdd, devices, t_end):
+    rises1 = [period[0] for period in periods]
     rises2 = [rise + PHI2_DELAY for rise in rises1]
-    widths2 = [PHASE] * STEP_PERIOD + [HOLD]
+    widths2 = [period[1] for period in periods]
     vectors = [f"@{name}[{quantity}]" for name in devices for quantity in ("vds", "vdsat")]
     lines = [
-        f"* settle at input CM {cm} V",
+        "* settle at every input CM",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'benches' / 'pga_supply.inc'}",
@@ -96,8 +117,8 @@ def deck(cm, vdd, devices, t_end):
         "rphi2  phi2  phi2_r 100",
         f"vphi2b phi2b 0 pwl({clock(rises2, widths2, vdd, inverted=True)})",
         "rphi2b phi2b phi2b_r 100",
-        f"vinp   ips   0 pwl({input_wave(cm, +1)})",
-        f"vinn   ins   0 pwl({input_wave(cm, -1)})",
+        f"vinp   ips   0 pwl({input_wave(periods, +1)})",
+        f"vinn   ins   0 pwl({input_wave(periods, -1)})",
         "rinp   ips   inp_r 1k",
         "rinn   ins   inn_r 1k",
         f"vg1    g1s   0 {vdd}",
@@ -106,7 +127,7 @@ def deck(cm, vdd, devices, t_end):
         "rg1    g1s   g1_r 1k",
         "rg0    g0s   g0_r 1k",
         "rrst   rsts  rstn_r 1k",
-        f".tran 0.05n {t_end * 1e9:.1f}n",
+        f".tran 0.2n {t_end * 1e9:.1f}n",
         ".save v(phi1) v(phi2) v(cp) v(cn) v(outp) v(outn) " + " ".join(vectors),
         ".control",
         "run",
@@ -118,44 +139,48 @@ def deck(cm, vdd, devices, t_end):
     return "\n".join(lines) + "\n"
 
 
-# ---- one input CM ------------------------------------------------------------
+# ---- run and figures ---------------------------------------------------------
 
-def run_one(cm, vdd, devices, folder):
+def run(vdd, devices, folder):
+    """Worst settling error, least saturation margin and lowest output."""
+    periods = schedule()
+    t_end = periods[-1][0] + PHI2_DELAY + HOLD + 2e-9
     folder.mkdir(parents=True, exist_ok=True)
-    t_end = FIRST_RISE + STEP_PERIOD * PERIOD + PHI2_DELAY + HOLD + 2e-9
-    (folder / "settle.sp").write_text(deck(cm, vdd, devices, t_end))
+    (folder / "settle.sp").write_text(deck(periods, vdd, devices, t_end))
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, timeout=3600)
     text = (folder / "ngspice.log").read_text(errors="replace")
     if done.returncode != 0 or "Error" in text or "Timestep too small" in text:
-        raise WaveformError(f"ngspice failed at input CM {cm} V; see {folder / 'ngspice.log'}")
+        raise WaveformError(f"ngspice failed; see {folder / 'ngspice.log'}")
 
     waves = read_wrdata(folder / "settle.txt", ["phi1", "phi2", "cp", "cn", "outp", "outn"], t_end - 1e-9)
     time = waves["time"]
     out = waves["cp"] - waves["cn"]
     starts = settling.phase_starts(time, waves["phi2"], vdd)
-    if len(starts) != STEP_PERIOD + 1:
-        raise WaveformError(f"{len(starts)} amplification phases, expected {STEP_PERIOD + 1}")
-    step_start = starts[-1]
-    initial = value_at(time, out, step_start - 1e-9)
-    final = value_at(time, out, step_start + HOLD - 1e-9)
-    error = settling.settling_error_pct(time, out, step_start, final, initial)
+    if len(starts) != len(periods):
+        raise WaveformError(f"{len(starts)} amplification phases, expected {len(periods)}")
 
-    phase = (time >= step_start) & (time <= step_start + PHASE)
-    vout_min = float(min(waves["outp"][phase].min(), waves["outn"][phase].min()))
+    errors, lows = [], []
+    for start, (_, width, _, _, judged) in zip(starts, periods):
+        if not judged:
+            continue
+        initial = value_at(time, out, start - 1e-9)
+        final = value_at(time, out, start + width - 1e-9)
+        errors.append(settling.settling_error_pct(time, out, start, final, initial))
+        phase = (time >= start) & (time <= start + PHASE)
+        lows.append(float(min(waves["outp"][phase].min(), waves["outn"][phase].min())))
 
     names = [f"{name}_{quantity}" for name in devices for quantity in ("vds", "vdsat")]
     params = read_wrdata(folder / "devices.txt", names, t_end - 1e-9)
-    rises1 = [FIRST_RISE + n * PERIOD for n in range(STEP_PERIOD + 1)]
     instants = [start + 40e-9 for start in starts[JUDGED_FROM:]]
-    instants += [rise + PHASE - 0.5e-9 for rise in rises1[JUDGED_FROM:]]
+    instants += [period[0] + PHASE - 0.5e-9 for period in periods[JUDGED_FROM:]]
     margins = []
     for name in devices:
         vds = [value_at(params["time"], params[f"{name}_vds"], when) for when in instants]
         vdsat = [value_at(params["time"], params[f"{name}_vdsat"], when) for when in instants]
         margins.append(settling.saturation_margin_mv(vds, vdsat))
-    return error, settling.worst(margins, larger_is_worse=False), vout_min
+    return settling.worst(errors), settling.worst(margins, larger_is_worse=False), settling.worst(lows, larger_is_worse=False)
 
 
 def main():
@@ -163,10 +188,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         devices = ota_devices(os.environ["SIGNOFF_NETLIST"])
-        results = [run_one(cm, vdd, devices, folder / f"cm{int(round(cm * 1000))}") for cm in INPUT_CMS]
-        error = settling.worst(result[0] for result in results)
-        margin = settling.worst((result[1] for result in results), larger_is_worse=False)
-        vout_min = settling.worst((result[2] for result in results), larger_is_worse=False)
+        error, margin, vout_min = run(vdd, devices, folder / "run")
     except (WaveformError, subprocess.TimeoutExpired, KeyError) as problem:
         print(f"settle.py: {problem}", file=sys.stderr)
         return 1

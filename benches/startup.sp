@@ -47,7 +47,7 @@ rrst rsts rstn_r 1k
 
 .tran 0.1n 3900n
 .save v(cp) v(cn)
-.meas tran tenth   find v(cp,cn) at=2899n
-.meas tran settled find v(cp,cn) at=3899n
+.meas tran tenth   find par('v(cp)-v(cn)') at=2897.8n
+.meas tran settled find par('v(cp)-v(cn)') at=3897.8n
 .meas tran err_pct param='abs(tenth-settled)/0.8*100'
 .end
