@@ -33,7 +33,7 @@ rg1  g1s  g1_r   1k
 rg0  g0s  g0_r   1k
 rrst rsts rstn_r 1k
 
-.tran 0.1n 2101n
+.tran 0.2n 2101n
 .save v(phi1) v(phi2) v(g1s) v(g0s) v(ips) v(ins) v(cp) v(cn)
 
 .control

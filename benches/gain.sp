@@ -23,7 +23,7 @@ rg1  g1s  g1_r   1k
 rg0  g0s  g0_r   1k
 rrst rsts rstn_r 1k
 
-.tran 0.1n 801n
+.tran 0.2n 801n
 .save v(phi1) v(phi2) v(ips) v(ins) v(cp) v(cn)
 
 .control

@@ -23,7 +23,7 @@ rg1  g1s  g1_r   1k
 rg0  g0s  g0_r   1k
 rrst rsts rstn_r 1k
 
-.tran 0.1n 1302n
+.tran 0.2n 1302n
 .save i(vsupply)
 .meas tran isupply avg i(vsupply) from=301n to=1301n
 .meas tran idd_ma param='-isupply*1e3'

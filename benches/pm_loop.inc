@@ -73,6 +73,8 @@ while k < count
   let k = k + 1
 end
 let low_db = db(magnitude[0])
+let loop_db = db(magnitude)
+wrdata loop.txt loop_db phase
 echo "loop gain at 100 kHz $&low_db dB"
 if found = 1
   echo "pm_deg = $&pm_deg"

@@ -27,7 +27,8 @@ PHASE = 47e-9           # 50 % to 50 %
 PHI2_DELAY = 50e-9      # phi2 rise after phi1 rise
 FIRST_RISE = 1e-9
 EDGE = 0.2e-9
-WARM_UP = 4             # periods at -FS before the first step
+WARM_UP = 6             # periods at -FS: reset releases and gain 4 is adopted on the fifth edge
+STEP_OUT = 0.8          # V differential at the converter, -FS to +FS
 HOLD = 400e-9
 JUDGED_FROM = 3         # saturation read from this period on
 INPUT_CHANGE = 60e-9    # into the period before, while phi2 holds the bottom plates
@@ -167,6 +168,8 @@ def run(vdd, devices, folder):
             continue
         initial = value_at(time, out, start - 1e-9)
         final = value_at(time, out, start + width - 1e-9)
+        if abs(final - initial) < 0.9 * STEP_OUT:
+            raise WaveformError(f"the step at {start * 1e9:.0f} ns is {final - initial:.3f} V, not a gain-4 step of {STEP_OUT} V")
         errors.append(settling.settling_error_pct(time, out, start, final, initial))
         phase = (time >= start) & (time <= start + PHASE)
         lows.append(float(min(waves["outp"][phase].min(), waves["outn"][phase].min())))

@@ -45,7 +45,7 @@ rg1  g1s  g1_r   1k
 rg0  g0s  g0_r   1k
 rrst rsts rstn_r 1k
 
-.tran 0.1n 3900n
+.tran 0.2n 3900n
 .save v(cp) v(cn)
 .meas tran tenth   find par('v(cp)-v(cn)') at=2897.8n
 .meas tran settled find par('v(cp)-v(cn)') at=3897.8n
