@@ -12,4 +12,9 @@ xota  vdd vss inp inn outp outn vocm cmc vbn vbnc vbpc vbp vbpt vpcm p1 p1b hinr
 xcmfb vdd vss outp outn vocm vcmb cmc p1 p1b p2 p2b hinro_cmfb
 xbias vdd vss ibias vbn vbnc vbpc vbp vbpt vpcm vcmb vsum hinro_bias
 
+* The p1 output ties and refresh switches draw their charge from these
+* instead of the 1 kOhm reference source.
+XCDCM1 vocm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ vocm decoupling, 1.8 pF
+XCDCM2 vocm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ vocm decoupling, 1.8 pF
+
 .ends hinro_core
