@@ -7,8 +7,9 @@ Hinro design review findings
 
 The plan of the amplifier was reviewed before design. Each finding is listed
 below with the case that failed, its severity, the fix taken into the plan and
-the test or run that covers it. The status column says what the last sign-off
-run showed. The figures are those of section 3 of the datasheet.
+the test or run that covers it. The status column gives what the sign-off run
+of this revision showed on the schematic (datasheet section 4) and what
+doc/records.rst holds.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,7 @@ run showed. The figures are those of section 3 of the datasheet.
        from a PMOS replica, input CM limited to vocm +- 50 mV.
      - settle at input CM 0.85, 0.9 and 0.95 V with sat_margin_mv at every
        corner; mc_saturation, 30 seeds at ss_000C_1v71.
-     - see datasheet
+     - met: least margin 23.3 mV in 30 seeds, 26.0 mV at ss_085C_1v71
    * - DR-2
      - Gain 1 with a regular-Vt converter switch: the switch hides the 1 pF
        load and the loop keeps 27 to 55 deg.
@@ -37,7 +38,7 @@ run showed. The figures are those of section 3 of the datasheet.
        capacitance for a switch of 0 to 1 kOhm.
      - pm_diff at every corner; the recorded sweep of the switch resistance
        (``make pm-sweep``).
-     - see datasheet
+     - met: at least 81.7 deg; sweep recorded
    * - DR-3
      - ss_085C_1v71: short channels needed for Gm leave about 53 dB of DC
        gain.
@@ -46,7 +47,7 @@ run showed. The figures are those of section 3 of the datasheet.
        longer, from a gm/Id and gm/gds sweep.
      - dcgain at every corner; ``make gmid`` and its plot
        doc/plots/gmid.png.
-     - see datasheet
+     - met: at least 67.8 dB
    * - DR-4
      - Any corner: floating switched-capacitor nodes in .op, .ac and .dc, a
        pinned CMFB control node rails the outputs, a plain DC sweep drops
@@ -57,7 +58,7 @@ run showed. The figures are those of section 3 of the datasheet.
        swing from a held-phi2 ramp.
      - dcgain prints a0_db from .ac, a_swing_db from the ramp and
        vocm_err_mv.
-     - see datasheet
+     - covered: a0_db, a_swing_db and vocm_err_mv (-7.2 to +5.8) printed
    * - DR-5
      - ff_000C_1v89, phi1: outputs only shorted together leave the CM loop
        with 8 to 29 deg.
@@ -66,7 +67,7 @@ run showed. The figures are those of section 3 of the datasheet.
        load current.
      - pm_cmfb in phi2 at every corner; the recorded phi1 CM-kick transient
        at ff_000C_1v89 (``make cm-kick``).
-     - see datasheet
+     - met: at least 83.5 deg; kick recorded
    * - DR-6
      - ss_000C_1v71, -FS to +FS at gain 4: slewing with (1 - alpha) and
        (1 + alpha) I_N dips the output CM by 0.16 V.
@@ -75,7 +76,7 @@ run showed. The figures are those of section 3 of the datasheet.
        recovery.
      - settle at ss_000C_1v71 with vout_min_v; func with a 1.25 FS sample at
        gain 1 and the sample after it.
-     - see datasheet
+     - met: lowest output 0.61 V, func 0.24 % FS
    * - DR-7
      - Extracted core: device names change, and a margin over a whole run is
        negative on a sound design.
@@ -92,13 +93,13 @@ run showed. The figures are those of section 3 of the datasheet.
        of a phi1 rise; func changes pins 75 ns into a period.
      - logic bench cases on the edge and with skewed bits; func at every
        corner.
-     - see datasheet
+     - met: no mismatch; func met at every corner
    * - DR-9
      - Gain 8 later: four equal units give only 1, 4/3, 2 and 4.
      - minor
      - Unit 0 split into two 125 fF halves, f widened to f[4:1].
      - func runs every code (00, 01, 10, 11); gain at gain 4.
-     - see datasheet
+     - met: func at every code
    * - DR-10
      - Shared-OTA version: no idle phase to restore Cc, floating gates drift
        at 85 C.

@@ -53,3 +53,92 @@ covered, so that case fails the row.
 The kit has no pfet_01v8_lvt shorter than 0.35 um, so the sweep stopped on a
 missing model. The sweep now starts that device at 0.35 um. Note that the
 pfet_01v8 gm/gds curves show kinks where the kit's model bins change.
+
+1.7 Slow common-mode start of the CMFB
+--------------------------------------
+
+From the operating point at the start of a run, where cmc floats, cmc sat at
+1.13 V against a vcmb of 0.735 V, and the refresh capacitors removed only
+about a quarter of the error each period because of the large gate load on
+cmc. The p1 output ties meanwhile dragged vocm, fed through 1 kOhm, down to
+0.72 V, so the refresh sampled a wrong vocm and the gain error at gain 4 was
+1.39 % at tt_025C_1v80. cmc is now reset to vcmb in p1, while the outputs sit
+at vocm, so the sense capacitors hold vocm - vcmb from the first period, and
+vocm is decoupled in the core by 3.6 pF of MIM. The gain error fell to 0.30 %.
+
+1.8 dcgain ramp stalled by the cmc reset switch
+-----------------------------------------------
+
+With an LVT NMOS and PMOS transmission gate on cmc, the held-phi2 ramp of
+dcgain stopped with "Timestep too small". cmc stays between 0.58 and 0.80 V
+over the corners, where the LVT NMOS alone conducts, so the switch is a single
+NMOS and the ramp converges.
+
+1.9 Output common mode low at ss_000C_1v71
+------------------------------------------
+
+At ss_000C_1v71 the phase-2 output CM settles 34 mV below vocm and the vocm
+pin is pulled 13 mV low, against 2.7 mV at tt_025C_1v80. The vcmb replica
+error (vocm_err_mv of about -7 at both slow corners) is part of the cause but
+does not explain the mean current drawn from vocm. This is not fixed yet.
+
+1.10 Converter switch injection read as gain error
+--------------------------------------------------
+
+The first function run read the converter capacitor 1 ns after phi2 fell and
+gave 2.41 % of full scale at tt_025C_1v80, with a gain about 5 % high at
+every setting. The cause was the converter switch's own charge injection as
+it opens, which depends on the level on each side and so appears as a
+differential error of about 9 mV on 0.3 V. That charge belongs to the
+converter, whose own sampling must cancel it, so the output is now read as
+phi2 begins to fall, with the switch still closed. The error fell to 0.47 %.
+
+1.11 Settling step taken at gain 1
+----------------------------------
+
+The first settle bench stepped the output in the fourth period, but the gain
+controller adopts a code held through reset at the fifth phi1 rise after the
+release, so that step was at gain 1 and only 0.2 V. The bench now waits six
+periods and fails any step smaller than 90 % of the 0.8 V gain-4 step.
+
+1.12 Sampling network injection misread
+---------------------------------------
+
+Reading the summing nodes after both p1 and p1d had opened gave +-0.13 V of
+apparent differential injection. The bottom plates float once p1d opens, so
+the summing nodes follow the bottom-plate switches' harmless injection. The
+injection is read between the opening of p1 and that of p1d, where it is a
+few microvolts.
+
+1.13 Clock complement drivers too strong
+----------------------------------------
+
+Edges on p1db and flb_k were 0.08 to 0.1 ns in the first cut of the clock
+generator, under the 0.2 ns aimed at. The LVT PMOS gate load had been taken
+as 3.3 fF/um, about twice what simulation shows. The final complement
+inverters were halved, which gives edges of 0.11 to 0.42 ns, pair skew of
+96 ps or less and 19.4 uA at tt_025C_1v80.
+
+1.14 Controller latency of four edges
+-------------------------------------
+
+Adopting a code when the second and a third synchroniser stage agree gives a
+latency of four phi1 rises, not three. The code is now adopted when the first
+and second stages agree. The first stage is read a whole period after its
+edge, so it has that period to resolve.
+
+1.15 Controller ports on shared nets
+------------------------------------
+
+After synthesis f3 shared the net of f2 and f4 was a constant, which a SPICE
+port list cannot express. Synthesis now inserts buffers and a tie cell, and
+the netlist writer refuses a shared or constant port.
+
+1.16 Reset race at time zero in the logic testbench
+---------------------------------------------------
+
+A blocking assignment of rst_n at time zero could arrive before the flops
+waited on it and leave them unknown. The testbench assigns it with a
+nonblocking assignment. A first version also started ck 53 ns late, so the
+near-edge cases were far from any edge. The clock now starts low for one
+whole period.

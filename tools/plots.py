@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------------
 # plots.py - datasheet curves from the typical-corner runs
 # ----------------------------------------------------------------------------
-# Reads what `make bench` leaves under build/signoff and writes small PNGs to
-# doc/plots. Each plot names the run that made it.
+# Reads what `signoff run signoff/hinro.toml` leaves under build/signoff and
+# writes small PNGs to doc/plots. Each plot names the run that made it.
 
 import sys
 from pathlib import Path
@@ -23,12 +23,12 @@ from waveform import read_wrdata, value_at  # noqa: E402
 
 CORNER = "tt_025C_1v80"
 VDD = 1.8
-RUNS = ROOT / "build" / "signoff"
+RUNS = ROOT / "build" / "signoff" / "hinro" / "spec"
 PLOTS = ROOT / "doc" / "plots"
 
 
 def settle_plot():
-    folder = RUNS / "hinro.sim.settle" / "spec" / "settle" / CORNER / "run"
+    folder = RUNS / "settle" / CORNER / "run"
     waves = read_wrdata(folder / "settle.txt", ["phi1", "phi2", "cp", "cn", "outp", "outn"])
     time, out = waves["time"], waves["cp"] - waves["cn"]
     starts = settling.phase_starts(time, waves["phi2"], VDD)
@@ -43,7 +43,7 @@ def settle_plot():
         error = np.abs(out[inside] - final) / 0.8 * 100
         lower.semilogy((time[inside] - start) * 1e9, np.maximum(error, 1e-6), label=f"input CM {cm:.2f} V")
     upper.set_ylabel("converter input, differential (V)")
-    upper.set_title(f"settle bench, gain 4, -FS to +FS, schematic, {CORNER}")
+    upper.set_title(f"signoff run, settle bench, gain 4, -FS to +FS, schematic, {CORNER}")
     lower.axhline(0.1, color="k", linestyle="--", linewidth=0.8)
     lower.axvspan(40, 47, color="0.9")
     lower.set_xlabel("time from phi2 rise (ns)")
@@ -57,14 +57,14 @@ def settle_plot():
 
 
 def loop_plot():
-    folder = RUNS / "hinro.sim.pm_diff" / "spec" / "pm_diff" / CORNER
+    folder = RUNS / "pm_diff" / CORNER
     waves = read_wrdata(folder / "loop.txt", ["magnitude", "phase"])
     frequency = waves["time"]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     upper.semilogx(frequency, waves["magnitude"])
     upper.axhline(0, color="k", linewidth=0.8)
     upper.set_ylabel("loop gain (dB)")
-    upper.set_title(f"pm_diff bench, gain 1 with the converter load, schematic, {CORNER}")
+    upper.set_title(f"signoff run, pm_diff bench, gain 1, converter load, schematic, {CORNER}")
     lower.semilogx(frequency, waves["phase"])
     lower.axhline(-180, color="k", linewidth=0.8)
     lower.set_ylabel("phase (deg)")
