@@ -42,7 +42,7 @@ test:
 check: test signoff
 
 bench: rtl
-	for name in $(BENCHES); do signoff sim signoff/hinro.toml $$name --corner tt_025C_1v80 || exit 1; done
+	for name in $(BENCHES); do signoff sim signoff/hinro.toml $$name --corner tt_025C_1v80 --samples 0 || exit 1; done
 
 signoff: rtl
 	for config in signoff/*.toml; do \

@@ -46,7 +46,7 @@ def schedule():
             periods.append((rise, PHASE, cm, -1, False))
             rise += PERIOD
         periods.append((rise, HOLD, cm, +1, True))
-        rise += PHI2_DELAY + HOLD + PERIOD - PHI2_DELAY - PHASE
+        rise += PERIOD + HOLD - PHASE
     return periods
 
 

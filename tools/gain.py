@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -105,7 +106,7 @@ def main(argv=None):
     parser.add_argument("--nominal", type=float, default=4.0)
     parser.add_argument("--skip", type=int, default=3)
     args = parser.parse_args(argv)
-    if not args.vdd == args.vdd:
+    if math.isnan(args.vdd):
         parser.error("no supply given (--vdd or SIGNOFF_VDD)")
     try:
         if args.bench == "gain":
