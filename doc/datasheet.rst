@@ -205,7 +205,7 @@ In 30 mismatch seeds at ss_000C_1v71 the settling error is at most 0.0026 %
 and the least saturation margin is 23.3 mV. The controller's self-checking
 testbench finds no mismatch and no unknown output.
 
-Two figures are under the plan's targets while within the limits. The
+Two figures are under the design targets while within the limits. The
 saturation margin is 26 mV at ss_085C_1v71 and 23.3 mV in the worst mismatch
 seed, against the 50 mV aimed at. At ss_000C_1v71 the phase-2 output common
 mode settles about 34 mV below vocm, against 3 mV at tt_025C_1v80.
@@ -310,7 +310,7 @@ mismatch rows by 30 fixed seeds of the settle bench at ss_000C_1v71.
      - 0
      - high
 
-The benches feed the amplifier through the source impedances of the plan:
+The benches feed the amplifier through these source impedances:
 vdd through 1 Ohm, the inputs through 1 kOhm with 1 ns edges, the clocks
 through 100 Ohm with 0.2 ns edges, 20 uA of bias with 10 MOhm in parallel,
 vocm through 1 kOhm, and the gain pins through 1 kOhm. The load is the

@@ -5,9 +5,9 @@ Hinro design review findings
 1. Findings
 ===========
 
-The plan of the amplifier was reviewed before design. Each finding is listed
-below with the case that failed, its severity, the fix taken into the plan and
-the test or run that covers it. The status column gives what the sign-off run
+The architecture of the amplifier was reviewed before design. Each finding is
+listed below with the case that failed, its severity, the fix taken into the
+architecture and the test or run that covers it. The status column gives what the sign-off run
 of this revision showed on the schematic (datasheet section 4) and what
 doc/records.rst holds.
 
