@@ -21,6 +21,14 @@ class NetlistError(Exception):
     pass
 
 
+def read_text(path, what):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {what}: {error}")
+
+
 # ---- Kit cells -------------------------------------------------------------
 
 def kit_spice():
@@ -35,11 +43,7 @@ def kit_outputs():
     root = os.environ["PDK_ROOT"]
     path = os.path.join(root, "sky130A", "libs.ref", LIBRARY, "verilog",
                         LIBRARY + "__blackbox.v")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NetlistError(f"cannot read the kit's cell views: {error}")
+    text = read_text(path, "the kit's cell views")
 
     outputs = {}
     for match in re.finditer(r"^module\s+(\w+)(.*?)^endmodule", text, re.M | re.S):
@@ -51,11 +55,7 @@ def kit_outputs():
 
 
 def read_subckts(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NetlistError(f"cannot read the kit's cell netlists: {error}")
+    text = read_text(path, "the kit's cell netlists")
 
     # Continuation lines are joined first, because a long port list may wrap.
     text = re.sub(r"\n\+", " ", text)
@@ -72,11 +72,9 @@ def read_subckts(path):
 # ---- Yosys netlist ---------------------------------------------------------
 
 def read_module(path):
+    text = read_text(path, path)
     try:
-        with open(path) as handle:
-            design = json.load(handle)
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error}")
+        design = json.loads(text)
     except json.JSONDecodeError as error:
         raise NetlistError(f"{path} is not valid JSON: {error}")
 
