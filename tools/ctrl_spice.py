@@ -31,18 +31,15 @@ def read_text(path, what):
 
 # ---- Kit cells -------------------------------------------------------------
 
-def kit_spice():
+def kit_file(view, name):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise NetlistError("PDK_ROOT is not set")
-    return os.path.join(root, "sky130A", "libs.ref", LIBRARY, "spice",
-                        LIBRARY + ".spice")
+    return os.path.join(root, "sky130A", "libs.ref", LIBRARY, view, name)
 
 
 def kit_outputs():
-    root = os.environ["PDK_ROOT"]
-    path = os.path.join(root, "sky130A", "libs.ref", LIBRARY, "verilog",
-                        LIBRARY + "__blackbox.v")
+    path = kit_file("verilog", LIBRARY + "__blackbox.v")
     text = read_text(path, "the kit's cell views")
 
     outputs = {}
@@ -209,7 +206,7 @@ def main(argv):
     source, target = argv[1], argv[2]
     try:
         module = read_module(source)
-        subckts = read_subckts(kit_spice())
+        subckts = read_subckts(kit_file("spice", LIBRARY + ".spice"))
         names = net_names(module)
         body = instances(module, subckts, kit_outputs(), names)
         write(target, source, body)

@@ -42,6 +42,11 @@ def instance_name(device, length):
     return f"x{device}_{int(round(length * 1000))}"
 
 
+def model_name(device, length):
+    """The device's model instance inside the kit's subcircuit, as ngspice names it."""
+    return f"@m.{instance_name(device, length)}.msky130_fd_pr__{device}"
+
+
 def write_deck(path, process, temp, output):
     finger_width = WIDTH / FINGERS
     junction_area = finger_width * 0.29
@@ -67,7 +72,7 @@ def write_deck(path, process, temp, output):
     vectors = []
     for device, (_, lengths) in DEVICES.items():
         for length in lengths:
-            inner = f"@m.{instance_name(device, length)}.msky130_fd_pr__{device}"
+            inner = model_name(device, length)
             vectors += [f"{inner}[{quantity}]" for quantity in QUANTITIES]
     lines += [".control",
               "set num_threads=1",
@@ -95,7 +100,7 @@ def run_corner(process, temp):
     data = {}
     for device, (_, lengths) in DEVICES.items():
         for length in lengths:
-            inner = f"@m.{instance_name(device, length)}.msky130_fd_pr__{device}"
+            inner = model_name(device, length)
             data[(device, length)] = {quantity: np.abs(column_of(table, inner, quantity)) for quantity in QUANTITIES}
             data[(device, length)]["vgs"] = vgs
     np.savez(BUILD / f"gmid_{tag}.npz",
@@ -106,8 +111,9 @@ def run_corner(process, temp):
 
 def column_of(table, inner, quantity):
     wanted = f"{inner}[{quantity}]".lower()
+    field = sanitize(wanted)
     for name in table.dtype.names:
-        if name.lower() == sanitize(wanted):
+        if name.lower() == field:
             return table[name]
     raise KeyError(wanted)
 

@@ -40,7 +40,7 @@ def settle_plot():
         final = value_at(time, out, start + width - 1e-9)
         inside = (time >= start - 5e-9) & (time <= start + 60e-9)
         upper.plot((time[inside] - start) * 1e9, out[inside], label=f"input CM {cm:.2f} V")
-        error = np.abs(out[inside] - final) / 0.8 * 100
+        error = np.abs(out[inside] - final) / settle.STEP_OUT * 100
         lower.semilogy((time[inside] - start) * 1e9, np.maximum(error, 1e-6), label=f"input CM {cm:.2f} V")
     upper.set_ylabel("converter input, differential (V)")
     upper.set_title(f"signoff run, settle bench, gain 4, -FS to +FS, schematic, {CORNER}")
