@@ -10,6 +10,6 @@
 Lgatep   xcore.xota.pgp xcore.vpcm 1g
 Lgaten   xcore.xota.pgn xcore.vpcm 1g
 Lcmp     outp   cmp    1g
-Ecmp     cmp    xcore.cmc vocm_r xcore.vcmb 1
+Ecmp     cmp    xcore.cmc vocm_r xcore.xcmfb.vcmb 1
 Lcmn     outn   cmn    1g
-Ecmn     cmn    xcore.cmc vocm_r xcore.vcmb 1
+Ecmn     cmn    xcore.cmc vocm_r xcore.xcmfb.vcmb 1

@@ -179,10 +179,13 @@ def run(vdd, devices, folder):
     instants = [start + 40e-9 for start in starts[JUDGED_FROM:]]
     instants += [period[0] + PHASE - 0.5e-9 for period in periods[JUDGED_FROM:]]
     margins = []
-    for name in devices:
+    for name, role in devices.items():
         vds = [value_at(params["time"], params[f"{name}_vds"], when) for when in instants]
         vdsat = [value_at(params["time"], params[f"{name}_vdsat"], when) for when in instants]
-        margins.append(settling.saturation_margin_mv(vds, vdsat))
+        each = [settling.saturation_margin_mv([d], [s]) for d, s in zip(vds, vdsat)]
+        least = min(range(len(each)), key=each.__getitem__)
+        margins.append(each[least])
+        print(f"margin {each[least]:8.2f} mV  {role:9s}  {name}  at {instants[least] * 1e9:.1f} ns")
     return settling.worst(errors), settling.worst(margins, larger_is_worse=False), settling.worst(lows, larger_is_worse=False)
 
 

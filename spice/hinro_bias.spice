@@ -2,75 +2,72 @@
 * hinro_bias.spice - wide-swing cascode bias and CM references
 * ----------------------------------------------------------------------------
 
-.subckt hinro_bias vdd vss ibias vbn vbnc vbpc vbp vbpt vpcm vcmb vsum
+.subckt hinro_bias vdd vss vbn vbnc vbpc vbp vbpt vpcm vsum
 
-* Mirrored devices use the finger widths of the OTA devices that they copy
-* (2.5 um NMOS tail, 6 um PMOS load, 5 um PMOS tail), because narrow-width
-* effects move these ratios by 10 to 20 %.
+* Mirrored devices use the finger widths and lengths of the OTA devices that
+* they copy (2.5/1 um NMOS tail, 6/0.5 um PMOS load, 5/1 um PMOS tail),
+* because narrow-width and short-channel effects move these ratios by 10 to
+* 20 %.
 
 * ---- Input and tail gate ----------------------------------------------------
 
-* ibias enters a tail replica cascoded by an input-pair replica at vsum, so
-* the tail mirror sees the tail's own Vds. Every other current is mirrored
-* from it in a feed-forward chain, so there is no zero-current state.
-XMBNC   ibias vsum  nb0  vss  sky130_fd_pr__nfet_01v8 w=6.4 l=0.4 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96 $ input-pair density
-XMBNT   nb0   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ tail density, 4 uA/um
-XRBN    ibias vbn   vss       sky130_fd_pr__res_high_po w=0.35 l=10                                    $ filter with the vbn decoupling
+* The bench's 20 uA enters a tail replica cascoded by an input-pair replica at
+* vsum, so the tail mirror sees the tail's own Vds. vbn is this diode with no
+* series filter: the tail's Cgd kicks vbn at every phase-2 start, and behind a
+* filter the tail current took 50 ns to recover. Every other current is
+* mirrored from vbn in a feed-forward chain, so there is no zero-current state.
+XMBNC   vbn   vsum  nb0  vss  sky130_fd_pr__nfet_01v8 w=6.4 l=0.4 nf=2 ad=0.928 as=1.856 pd=6.98  ps=13.96 $ input-pair density
+XMBNT   nb0   vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=1   nf=4 ad=1.45  as=2.175 pd=11.16 ps=16.74 $ tail density, 2 uA/um
 
 * ---- PMOS mirror for the NMOS levels ----------------------------------------
 
-XMBXN   vbpx  vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA, no cascode to keep start-up trivial
-XMBXP   vbpx  vbpx  vdd  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 0.83 uA/um
+XMBXN   vbpx  vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1   nf=2 ad=0.725 as=1.45 pd=5.58  ps=11.16 $ 10 uA, no cascode to keep start-up trivial
+XMBXP   vbpx  vbpx  vdd  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74  as=3.48 pd=12.58 ps=25.16 $ 0.83 uA/um
 
 * ---- Summing-node level -----------------------------------------------------
 
-* An input-pair replica on a self-cascode bottom device; the bottom device is
+* An input-pair replica on a self-cascode bottom device. The bottom device is
 * sized so that the real tail keeps its Vdsat plus 100 mV.
-XMSUMS  vsum  vbpx  vdd  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 10 uA
-XMSUMA  vsum  vsum  sx   vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ input-pair density
-XMSUMB  sx    vsum  vss  vss  sky130_fd_pr__nfet_01v8 w=0.8 l=1   nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ triode, sets the tail Vds
+XMSUMS  vsum  vbpx  vdd  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16 $ 10 uA
+XMSUMA  vsum  vsum  sx   vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.4 nf=1 ad=0.928 as=0.928 pd=6.98  ps=6.98  $ input-pair density
+XMSUMB  sx    vsum  vss  vss  sky130_fd_pr__nfet_01v8 w=0.8 l=1   nf=1 ad=0.232 as=0.232 pd=2.18  ps=2.18  $ triode, sets the tail Vds
 
 * ---- NMOS cascode gate ------------------------------------------------------
 
-XMNCS   vbnc  vbpx  vdd  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 10 uA
-XMNCA   vbnc  vbnc  nc1  vss  sky130_fd_pr__nfet_01v8 w=7   l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode density, 1.4 uA/um
-XMNCB   nc1   vbnc  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, sets the cascode sources
+XMNCS   vbnc  vbpx  vdd  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74   as=3.48   pd=12.58 ps=25.16 $ 10 uA
+XMNCA   vbnc  vbnc  nc1  vss  sky130_fd_pr__nfet_01v8 w=7   l=0.5 nf=1 ad=2.03   as=2.03   pd=14.58 ps=14.58 $ cascode density, 1.4 uA/um
+XMNCB   nc1   vbnc  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ triode, sets the cascode sources
 
 * ---- Cascoded sinks ---------------------------------------------------------
 
-XMS1T   s1    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA to vbp
+XMS1T   s1    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1   nf=2 ad=0.725 as=1.45  pd=5.58 ps=11.16 $ 10 uA to vbp
 XMS1C   vbp   vsum  s1   vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMS2T   s2    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA to vbpc
+XMS2T   s2    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1   nf=2 ad=0.725 as=1.45  pd=5.58 ps=11.16 $ 10 uA to vbpc
 XMS2C   vbpc  vsum  s2   vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMS3T   s3    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA to vcmb
-XMS3C   vcmb  vsum  s3   vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMS4T   s4    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA to vpcm
-XMS4C   vpcm  vsum  s4   vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMS5T   s5    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA to vbpt
-XMS5C   vbpt  vsum  s5   vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMS3T   s3    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1   nf=2 ad=0.725 as=1.45  pd=5.58 ps=11.16 $ 10 uA to vpcm
+XMS3C   vpcm  vsum  s3   vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMS4T   s4    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1   nf=2 ad=0.725 as=1.45  pd=5.58 ps=11.16 $ 10 uA to vbpt
+XMS4C   vbpt  vsum  s4   vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
-* ---- PMOS load gate and CMFB reference -----------------------------------------
+* ---- PMOS load gate ---------------------------------------------------------
 
-* Load-half replicas cascoded at vbpc. vcmb is a second copy, so cmc equals
-* vcmb when the CMFB half carries the same current as the fixed half.
+* Load replica cascoded at vbpc.
 XMBPL   pb1   vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ load density, 0.83 uA/um
 XMBPC   vbp   vbpc  pb1  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ cascode density
-XMCBL   cb1   vcmb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ load density, 0.83 uA/um
-XMCBC   vcmb  vbpc  cb1  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ cascode density
 
 * ---- PMOS cascode gate ------------------------------------------------------
 
-XMPCA   vbpc  vbpc  pc1  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ cascode density
-XMPCB   pc1   vbpc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.7 l=1   nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ triode, sets the load Vsd
+XMPCA   vbpc  vbpc  pc1  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16 $ cascode density
+XMPCB   pc1   vbpc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.7 l=1   nf=1 ad=0.783 as=0.783 pd=5.98  ps=5.98  $ triode, sets the load Vsd
 
 * ---- PMOS-pair gate level and tail gate -------------------------------------
 
 * PMOS-pair replica below a self-cascode top device, so the PMOS tail keeps
 * its Vdsat plus 100 mV with the gates at vpcm.
-XMPMB   pm1   vpcm  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=1   nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ triode, sets the PMOS tail Vsd
-XMPMA   vpcm  vpcm  pm1  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ PMOS-pair density
-XMBPT   pt0   vbpt  vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ tail density, 1 uA/um
-XMBPI   vbpt  vpcm  pt0  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ PMOS-pair density
+XMPMB   pm1   vpcm  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=1   nf=1 ad=0.696 as=0.696 pd=5.38  ps=5.38  $ triode, sets the PMOS tail Vsd
+XMPMA   vpcm  vpcm  pm1  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16 $ PMOS-pair density
+XMBPT   pt0   vbpt  vdd  vdd  sky130_fd_pr__pfet_01v8 w=20  l=1   nf=4 ad=2.9   as=4.35  pd=21.16 ps=31.74 $ tail density, 0.5 uA/um
+XMBPI   vbpt  vpcm  pt0  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16 $ PMOS-pair density
 
 * ---- Decoupling -------------------------------------------------------------
 
@@ -81,6 +78,5 @@ XCDPM   vpcm  vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF
 XCDBP   vbp   vdd   sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF
 XCDPC   vbpc  vdd   sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF
 XCDPT   vbpt  vdd   sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF
-XCDCB   vcmb  vdd   sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF
 
 .ends hinro_bias

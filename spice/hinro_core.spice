@@ -8,9 +8,11 @@
 
 .subckt hinro_core vdd vss ibias vocm vsum inp inn outp outn p1 p1b p2 p2b
 
-xota  vdd vss inp inn outp outn vocm cmc vbn vbnc vbpc vbp vbpt vpcm p1 p1b hinro_ota
-xcmfb vdd vss outp outn vocm vcmb cmc p1 p1b p2 p2b hinro_cmfb
-xbias vdd vss ibias vbn vbnc vbpc vbp vbpt vpcm vcmb vsum hinro_bias
+* The bias current enters the tail-replica diode directly, so ibias is also
+* the tail gate line.
+xota  vdd vss inp inn outp outn vocm cmc ibias vbnc vbpc vbp vbpt vpcm p1 p1b hinro_ota
+xcmfb vdd vss outp outn vocm ibias cmc p1 p1b p2 p2b hinro_cmfb
+xbias vdd vss ibias vbnc vbpc vbp vbpt vpcm vsum hinro_bias
 
 * The p1 output ties and refresh switches draw their charge from these
 * instead of the 1 kOhm reference source.

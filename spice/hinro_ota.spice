@@ -6,7 +6,7 @@
 
 * ---- NMOS pair and tail -----------------------------------------------------
 
-XMTAIL  ntail vbn  vss   vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=40 ad=14.5 as=15.22 pd=111.6 ps=117.2   $ 4 uA/um, Vdsat 0.11 V at ss
+XMTAIL  ntail vbn  vss   vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=80 ad=29 as=29.73 pd=223.2 ps=228.8  $ L 1 for output resistance, 2 uA/um, Vdsat 0.11 V at ss
 XMINP   cnn   inp  ntail vss sky130_fd_pr__nfet_01v8 w=64  l=0.4 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9   $ gm/Id 15, gm/gds 35 to 45 at L 0.4
 XMINN   cnp   inn  ntail vss sky130_fd_pr__nfet_01v8 w=64  l=0.4 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9   $ gm/Id 15, gm/gds 35 to 45 at L 0.4
 
@@ -14,7 +14,7 @@ XMINN   cnp   inn  ntail vss sky130_fd_pr__nfet_01v8 w=64  l=0.4 nf=8  ad=9.28 a
 
 * Each PMOS drains into the cascode source of the NMOS whose gate it follows,
 * so its signal current adds to that of the NMOS.
-XMPTAIL ptail vbpt vdd   vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7 $ 1 uA/um, Vdsat 0.12 V at ss
+XMPTAIL ptail vbpt vdd   vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8 $ L 1 for output resistance, 0.5 uA/um, Vdsat 0.12 V at ss
 XMPINP  cnn   pgp  ptail vdd sky130_fd_pr__pfet_01v8 w=72  l=0.5 nf=8  ad=10.44 as=13.05 pd=74.32 ps=92.9 $ gm/Id 13 at alpha 0.35
 XMPINN  cnp   pgn  ptail vdd sky130_fd_pr__pfet_01v8 w=72  l=0.5 nf=8  ad=10.44 as=13.05 pd=74.32 ps=92.9 $ gm/Id 13 at alpha 0.35
 
@@ -37,13 +37,17 @@ XMPMN   pln   cmc  vdd   vdd sky130_fd_pr__pfet_01v8 w=78  l=0.5 nf=13 ad=12.18 
 * ---- Coupling capacitors and restore switches --------------------------------
 
 * One Cc pair with its p1 restore switches. The bottom plate sits on the PMOS
-* gate, so its parasitic lowers k but does not load the summing node.
+* gate, so its parasitic lowers k but does not load the summing node. The
+* restore charge would lower the PMOS gates by about 0.6 mV, which raises the
+* phase-2 output CM by 2 mV, so each switch has a dummy of its own size.
 XCCP    inp   pgp  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5                $ Cc 0.5 pF for k 0.7
 XCCN    inn   pgn  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5                $ Cc 0.5 pF for k 0.7
 CBPP    pgp   vss  20f                                                     $ bottom-plate estimate
 CBPN    pgn   vss  20f                                                     $ bottom-plate estimate
 XMRSP   pgp   p1   vpcm  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for low injection, 4 kOhm at ss
 XMRSN   pgn   p1   vpcm  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for low injection, 4 kOhm at ss
+XMRDP   pgp   p1b  pgp   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, takes back the restore charge
+XMRDN   pgn   p1b  pgn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, takes back the restore charge
 
 * ---- Output reset to vocm ----------------------------------------------------
 

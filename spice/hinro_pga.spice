@@ -16,7 +16,7 @@ xclk   vdd vss phi1 phi2 f4 f3 f2 f1 ck p1 p1b p1d p1db p2 p2b
 +      hinro_clkgen
 
 * ---- sampling network ----
-xsamp  vdd vss inp inn sump sumn outp outn vocm vsum p1 p1b p1d p1db p2 p2b
+xsamp  vdd vss inp inn sump sumn outp outn vsum p1 p1b p1d p1db p2 p2b
 +      fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1 hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
 +      hinro_samp
 

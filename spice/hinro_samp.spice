@@ -12,7 +12,7 @@
 *   125 fF   PMOS  8/0.35   NMOS  4/0.15   under 1.8 kOhm, R C 0.22 ns
 * Drains (the smaller diffusion) face the summing and output nodes.
 
-.subckt hinro_samp vdd vss vinp vinn sump sumn outp outn vocm vsum
+.subckt hinro_samp vdd vss vinp vinn sump sumn outp outn vsum
 + p1 p1b p1d p1db p2 p2b fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1
 + hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
 
@@ -67,16 +67,6 @@ XFLIP_P2P  outp flb2 bottom_p2  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 XFLIP_P3N  outp fl3  bottom_p3  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 XFLIP_P3P  outp flb3 bottom_p3  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* ---- Hold on vocm (unit gates, equal R C)
-XHOLD_P0BN vocm hd4  bottom_p0b vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XHOLD_P0BP vocm hdb4 bottom_p0b vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
-XHOLD_P1N  vocm hd1  bottom_p1  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
-XHOLD_P1P  vocm hdb1 bottom_p1  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XHOLD_P2N  vocm hd2  bottom_p2  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
-XHOLD_P2P  vocm hdb2 bottom_p2  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XHOLD_P3N  vocm hd3  bottom_p3  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
-XHOLD_P3P  vocm hdb3 bottom_p3  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-
 * ============================================================================
 * N side (samples vinn, top plates on sumn)
 * ============================================================================
@@ -115,15 +105,25 @@ XFLIP_N2P  outn flb2 bottom_n2  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 XFLIP_N3N  outn fl3  bottom_n3  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 XFLIP_N3P  outn flb3 bottom_n3  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* ---- Hold on vocm (unit gates, equal R C)
-XHOLD_N0BN vocm hd4  bottom_n0b vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XHOLD_N0BP vocm hdb4 bottom_n0b vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
-XHOLD_N1N  vocm hd1  bottom_n1  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
-XHOLD_N1P  vocm hdb1 bottom_n1  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XHOLD_N2N  vocm hd2  bottom_n2  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
-XHOLD_N2P  vocm hdb2 bottom_n2  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XHOLD_N3N  vocm hd3  bottom_n3  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
-XHOLD_N3P  vocm hdb3 bottom_n3  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* ============================================================================
+* Hold units
+* ============================================================================
+
+* In phase 2 the bottom plates of the units that do not flip are joined to
+* their twins on the other side, not to vocm. The differential charge moves as
+* it would to vocm, but their CM stays at the sampled input CM, so the
+* summing nodes move by a quarter of (vocm - input CM) at gain 4 instead of
+* all of it. The larger move shifted the phase-2 output CM by up to 10 mV
+* through the tails' output conductance. One gate joins two units, so it sees
+* half the resistance of a gate to vocm.
+XHOLD_0BN bottom_n0b hd4  bottom_p0b vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XHOLD_0BP bottom_n0b hdb4 bottom_p0b vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
+XHOLD_1N  bottom_n1  hd1  bottom_p1  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
+XHOLD_1P  bottom_n1  hdb1 bottom_p1  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XHOLD_2N  bottom_n2  hd2  bottom_p2  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
+XHOLD_2P  bottom_n2  hdb2 bottom_p2  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XHOLD_3N  bottom_n3  hd3  bottom_p3  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
+XHOLD_3P  bottom_n3  hdb3 bottom_p3  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * ============================================================================
 * Wire and bottom-plate estimates
@@ -149,7 +149,6 @@ Cw_outp       outp       vss 10f   $ wire estimate
 Cw_outn       outn       vss 10f   $ wire estimate
 Cw_vinp       vinp       vss 8f    $ wire estimate
 Cw_vinn       vinn       vss 8f    $ wire estimate
-Cw_vocm       vocm       vss 8f    $ wire estimate
 Cw_vsum       vsum       vss 5f    $ wire estimate
 
 .ends hinro_samp
