@@ -34,9 +34,15 @@ XMSUMB  sx    vsum  vss  vss  sky130_fd_pr__nfet_01v8 w=0.8 l=1   nf=1 ad=0.232 
 
 * ---- NMOS cascode gate ------------------------------------------------------
 
-XMNCS   vbnc  vbpx  vdd  vdd  sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2 ad=1.74   as=3.48   pd=12.58 ps=25.16 $ 10 uA
-XMNCA   vbnc  vbnc  nc1  vss  sky130_fd_pr__nfet_01v8 w=7   l=0.5 nf=1 ad=2.03   as=2.03   pd=14.58 ps=14.58 $ cascode density, 1.4 uA/um
-XMNCB   nc1   vbnc  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ triode, sets the cascode sources
+* A cascode replica stands on an LVT follower of vsum. The follower puts the
+* cascode sources about 0.25 V above the tail node and moves with the input
+* pair's threshold and temperature, where a triode bottom device let them
+* rise 150 mV from ff_000C_1v89 to ss_085C_1v71 and starved the input pair
+* at one end and the cascodes at the other.
+XMNCS   vbnc  vbpx  vdd  vdd  sky130_fd_pr__pfet_01v8     w=12  l=0.5 nf=2 ad=1.74 as=3.48  pd=12.58 ps=25.16 $ 10 uA
+XMNCA   vbnc  vbnc  ncf  vss  sky130_fd_pr__nfet_01v8     w=7   l=0.5 nf=1 ad=2.03 as=2.03  pd=14.58 ps=14.58 $ cascode density, 1.4 uA/um
+XMNCF   vdd   vsum  ncf  vss  sky130_fd_pr__nfet_01v8_lvt w=80  l=0.5 nf=8 ad=11.6 as=14.5  pd=82.32 ps=102.9 $ 0.13 uA/um, near threshold
+XMNCK   ncf   vbn   vss  vss  sky130_fd_pr__nfet_01v8     w=10  l=1   nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 20 uA, 10 of them through the follower
 
 * ---- Cascoded sinks ---------------------------------------------------------
 
@@ -63,8 +69,9 @@ XMPCB   pc1   vbpc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.7 l=1   nf=1 ad=0.783 
 * ---- PMOS-pair gate level and tail gate -------------------------------------
 
 * PMOS-pair replica below a self-cascode top device, so the PMOS tail keeps
-* its Vdsat plus 100 mV with the gates at vpcm.
-XMPMB   pm1   vpcm  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=1   nf=1 ad=0.696 as=0.696 pd=5.38  ps=5.38  $ triode, sets the PMOS tail Vsd
+* its Vdsat plus 140 mV with the gates at vpcm, enough for the phase-2 rise
+* of the gates and for mismatch.
+XMPMB   pm1   vpcm  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.8 l=1   nf=1 ad=0.522 as=0.522 pd=4.18  ps=4.18  $ triode, sets the PMOS tail Vsd
 XMPMA   vpcm  vpcm  pm1  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16 $ PMOS-pair density
 XMBPT   pt0   vbpt  vdd  vdd  sky130_fd_pr__pfet_01v8 w=20  l=1   nf=4 ad=2.9   as=4.35  pd=21.16 ps=31.74 $ tail density, 0.5 uA/um
 XMBPI   vbpt  vpcm  pt0  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16 $ PMOS-pair density
