@@ -142,3 +142,79 @@ waited on it and leave them unknown. The testbench assigns it with a
 nonblocking assignment. A first version also started ck 53 ns late, so the
 near-edge cases were far from any edge. The clock now starts low for one
 whole period.
+
+1.17 Output CM set by the replica error
+---------------------------------------
+
+With cmc reset to a replica-made vcmb in p1, the CMFB was proportional in
+phase 2 and the phase-2 output CM sat 34 to 47 mV low at ss_000C_1v71 and up
+to 42 mV high at ff_000C_1v89. The p1 ties carried the OTA's current
+imbalance, about 7 uA per side, so the outputs sat 27 mV off vocm even in p1
+and the vocm pin was pulled 13 mV. The replica was dropped. A servo in
+hinro_cmfb now integrates vcmb until the ties carry no current, and the
+phase-2 output CM is within 6 mV of vocm at every corner (section 1.21).
+
+1.18 Servo kicks from a switched tail
+-------------------------------------
+
+The first servo enabled its tail in p1 only. Each turn-on drew about 8 fC
+from vcmb before the mirror conducted, so the loop settled with the outputs
+10 mV above vocm in p1 and 30 uA in the ties. Clamping the mirror off in p2
+made it worse. The transconductor now stays on and only its sense gate is
+switched, from the outputs in p1 to vocm in p2.
+
+1.19 Servo sense pair steered by the differential output
+--------------------------------------------------------
+
+With one sense transistor on each output, the differential left on the
+outputs at the start of p1 raised the sense side's current, which a square
+law turns into a CM error, and kicked vcmb down every period. Both outputs
+now drive one sense gate through their own switches, so the pair sees their
+average.
+
+1.20 Servo output drifting in phase 2
+-------------------------------------
+
+An NMOS mirror put the transconductor's balanced output 0.27 V above vcmb at
+ss_000C_1v71, and its output conductance drew 50 nA from vcmb for the whole
+of p2. The servo took 10 periods to converge from the operating point and
+the first periods drew 12 uA from vocm. The mirror is now PMOS with the W/L
+of the OTA loads, so its balanced output sits near the level that cmc needs.
+
+1.21 Phase-2 output CM following the input CM
+---------------------------------------------
+
+With the servo in place, the phase-2 output CM still moved 20 mV per 100 mV
+of input CM, with +23 mV at ff_000C_1v89 and an input CM of 0.95 V. The
+summing nodes move by up to 44 mV in phase 2, and the NMOS tail's output
+conductance at L 0.5 (160 uS at 400 uA) turned that into a current that the
+CMFB had to absorb. Behind the 57 kOhm vbn filter the tail current also took
+50 ns to recover from the tail's Cgd kick. The fixes were the tails at L 1,
+vbn without the filter, sense capacitors of 250 fF, dummies on the cmc reset
+and Cc restore switches, and the hold units joined across the sides in
+phase 2, which cuts the summing-node move to a quarter at gain 4. The output
+CM is now -3.4 to +5.6 mV from vocm at the four corners and both ends of the
+input CM range, and the mean vocm pin current is at most 1.0 uA. A raised
+vsum helped the CM too, but it left the input pair 2.9 mV of margin at
+ff_000C_1v89 and was reverted.
+
+1.22 Cascode sources drifting over the corners
+----------------------------------------------
+
+The vbnc generator's triode bottom device let the NMOS cascode sources rise
+150 mV from ff_000C_1v89 to ss_085C_1v71, so the input pair kept 41 mV of
+margin at one end and the cascodes 60 mV at the other. The cascode replica
+now stands on an LVT follower of vsum near its threshold, which tracks the
+input pair. With the follower at 80 um, a 30-seed run at ss_085C_1v71 still
+put one seed's NMOS cascode 0.6 mV into triode at the low output, where the
+amplifier's offset takes the output to 0.66 V, while its input pair kept
+123 mV. The follower was narrowed to 50 um, which moves the cascode sources
+down by about 20 mV.
+
+1.23 PMOS tail headroom in phase 2
+----------------------------------
+
+The PMOS tail kept 50 mV of margin at ss_085C_1v71, read 40 ns into phase 2
+at an input CM of 0.85 V, where the PMOS gates rise with the summing nodes.
+The vpcm triode device was narrowed from 2.4 to 1.8 um, and the margin is
+now above 90 mV at every corner.
