@@ -50,12 +50,12 @@ XM1ND   cmc   p1b   cmc   vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1 ad=
 * mirror has the Vsg of the OTA loads, so the balanced output sits near the
 * level that cmc needs and the transconductor's output conductance draws
 * little current from vcmb in p2.
-XMSVT   svs   vbn   vss   vss sky130_fd_pr__nfet_01v8 w=5    l=2    nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ tail fingers at double length, 5 uA
+XMSVT   svs   vbn   vss   vss sky130_fd_pr__nfet_01v8 w=5    l=2    nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ tail fingers at double length, about 7 uA
 XMSA    sva   gs    svs   vss sky130_fd_pr__nfet_01v8 w=8    l=2    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ CM sense, regular Vt keeps svs low
 XMSB    vcmb  vocm  svs   vss sky130_fd_pr__nfet_01v8 w=8    l=2    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ reference side, as the sense side
 XMSLA   sva   sva   vdd   vdd sky130_fd_pr__pfet_01v8 w=6    l=1    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load W/L, so Vsg near that of the loads
 XMSLB   vcmb  sva   vdd   vdd sky130_fd_pr__pfet_01v8 w=6    l=1    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load W/L, so Vsg near that of the loads
-XCSV    vcmb  vdd   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                $ 1 pF, about 20 MHz loop crossover in p1
+XCSV    vcmb  vdd   sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.1            $ 2 pF, loop crossover near 20 MHz in p1
 
 * ---- Sense gate: output CM in p1, vocm in p2 ---------------------------------
 

@@ -51,10 +51,16 @@ XMRDN   pgn   p1b  pgn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 
 * ---- Output reset to vocm ----------------------------------------------------
 
-XMONP   outp  p1   vocm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
-XMOPP   outp  p1b  vocm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
-XMONN   outn  p1   vocm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
-XMOPN   outn  p1b  vocm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
+* The outputs are joined in p1 and tied to vocm through XRTIE. The resistor
+* lets the CMFB servo read the tie current as a voltage that no longer
+* depends on the gates' on-resistance, which falls to 0.7 kOhm at
+* ff_000C_1v89. Without it a 5 mV servo offset moved the phase-2 output CM
+* by 55 mV there, and with it by 9 mV at every corner.
+XMONP   outp  p1   otie  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
+XMOPP   outp  p1b  otie  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
+XMONN   outn  p1   otie  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
+XMOPN   outn  p1b  otie  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
+XRTIE   otie  vocm  vss  sky130_fd_pr__res_high_po w=0.35 l=1.3                        $ 2.3 kOhm, CM time constant 3 ns
 
 * ---- Wire estimates ---------------------------------------------------------
 
