@@ -6,9 +6,9 @@ PYTHON ?= python3
 BUILD  := build
 BENCHES := logic func gain settle dcgain pm_diff pm_cmfb idd startup
 
-.PHONY: all rtl logic gmid records test check bench signoff clean
+.PHONY: all rtl layout layout-plot logic gmid records test check bench signoff clean
 
-all: rtl
+all: rtl layout
 
 # ---- Gain controller --------------------------------------------------------
 
@@ -23,6 +23,28 @@ $(BUILD)/rtl/hinro_ctrl.spice: $(BUILD)/rtl/hinro_ctrl.json tools/ctrl_spice.py
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# ---- Core layout ------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+LAYOUT   := $(BUILD)/layout
+
+layout: $(LAYOUT)/hinro_core.gds
+
+# Magic writes every generated device cell beside the top cell, so it runs in
+# the output folder; a script that stops early leaves no GDS.
+$(LAYOUT)/hinro_core.gds: layout/hinro_core.tcl
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/hinro_core.tcl </dev/null
+	test -s $(LAYOUT)/hinro_core.mag && test -s $@
+
+layout-plot: doc/plots/hinro_core_layout.png
+
+doc/plots/hinro_core_layout.png: $(LAYOUT)/hinro_core.gds tools/layout_plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	  -r tools/layout_plot.py
 
 # ---- Device sweep -----------------------------------------------------------
 

@@ -224,6 +224,8 @@ proc drains {name dy} {
     return $y
 }
 foreach name [list XMTAIL1 {*}[dict keys $mirrors] XMTAIL2] { set dtrack($name) [drains $name -0.6] }
+hwire m2 -17.5 -16.8 $dtrack(XMTAIL1)
+hwire m2 16.8 17.5 $dtrack(XMTAIL2)
 set ntail2 [expr {$y2 + 0.6}]
 hwire m2 [expr {[barx XMTAIL3 0] - 0.2}] [expr {[barx XMTAIL4 24] + 0.2}] $ntail2
 
@@ -600,7 +602,7 @@ proc riser {x heights {tops {}}} {
 }
 
 foreach sign {-1 1} {
-    riser [expr {$sign * 18.0}] [list [expr {$y1 - 0.6}] $ntail2]
+    riser [expr {$sign * 17.0}] [list [expr {$y1 - 0.6}] $ntail2]
     riser [expr {$sign * 9.5}] [list $ntail2 [expr {$y3 - 2.6}]]
     riser [expr {$sign * 12.0}] [list [expr {$y5 + 3.0}] [expr {$y6 - 1.2}] [expr {$y7 + 1.2}]]
 }
@@ -666,7 +668,7 @@ tap 16.0 $vbpt2
 
 set tg(x0)    21.3
 set tg(pitch) 2.4
-set tg(yl0)   57.0
+set tg(yl0)   62.8
 set tg(ptop)  [expr {$tg(yl0) + 10.7}]
 set tg(nbot)  [expr {$tg(ptop) + 2.0}]
 foreach {net dy} {cmc 0 outp 0.8 vcmb 1.6 vocm 2.4} { set lower($net) [expr {$tg(yl0) + $dy}] }
@@ -771,10 +773,10 @@ block 1 N [list \
 
 # Clocks: the gate tracks of a block meet in its inner margin and rise to
 # metal4 lines across the core.
-set clock(p1)  79.1
-set clock(p1b) 79.9
-set clock(p2)  80.7
-set clock(p2b) 81.5
+set clock(p1)  [expr {$upper(rtp) + 0.8}]
+set clock(p1b) [expr {$upper(rtp) + 1.6}]
+set clock(p2)  [expr {$upper(rtp) + 2.4}]
+set clock(p2b) [expr {$upper(rtp) + 3.2}]
 foreach sign {-1 1} {
     foreach {net x ys} [list p1b 19.7 [list $ptrack(p1b) $ntrack(p1b)] p1 18.9 [list $ptrack(p1) $ntrack(p1)] \
                             p2 18.1 [list $ntrack(p2)] p2b 17.3 [list $ptrack(p2b)]] {
@@ -882,9 +884,10 @@ foreach {sign name summing} [list -1 XCCP $inp_y 1 XCCN $inn_y] {
     up $x $summing m4
     hwire m4 $x [expr {$sign * 18.4}] $summing 0.4
     set bottom [plate $name bottom]
-    set x [expr {$sign * 18.9}]
-    vwire m3 $x [expr {[lindex $bottom 3] - 0.2}] [expr {$pgp_y + 0.21}]
-    hwire m2 [expr {$sign * 13.4}] [expr {$sign * 19.09}] [expr {$sign < 0 ? $pgp_y : $pgn_y}]
+    set x [expr {$sign * 17.0}]
+    rect m3 [expr {$sign * 18.3}] [expr {[lindex $bottom 3] - 0.8}] [expr {$sign * 16.8}] [lindex $bottom 3]
+    vwire m3 $x [expr {[lindex $bottom 3] - 0.8}] [expr {$pgp_y + 0.21}]
+    hwire m2 [expr {$sign * 13.4}] [expr {$sign * 17.19}] [expr {$sign < 0 ? $pgp_y : $pgn_y}]
     via2 $x [expr {$sign < 0 ? $pgp_y : $pgn_y}]
 }
 
@@ -915,10 +918,105 @@ foreach {sign set reset} {-1 XMRSP XMRDP 1 XMRSN XMRDN} {
     riser [expr {$x + $sign * 1.0}] 19.0 $vpcm0
     foreach {net at y} [list p1 40.0 $p1y p1b 40.8 $p1by] {
         set xr [expr {$sign * $at}]
-        riser $xr [list $ntrack($net) $y]
+        vwire m2 $xr $y $ntrack($net) 0.32
         hwire m2 $xr [expr {$sign * 36.5}] $ntrack($net)
         hwire m2 $xr $x $y
         via1 $x $y h
     }
 }
 
+
+# ============================================================================
+# Decoupling capacitors
+# ============================================================================
+
+# Bottom plates tie to the supply plates of the tail rows (vss), the PMOS
+# tails (vdd) and the bias PMOS row (vdd) through tabs beside the MIM, since
+# via2 may not sit under it. The three 30 um capacitors and one 22 um one
+# stand in a column at the right, their bottom plates chained to the
+# bottom-right corner.
+proc tab {x1 y1 x2 y2 vias} {
+    rect m3 $x1 $y1 $x2 $y2
+    foreach {x y} $vias { via2 $x $y }
+}
+
+set cornerx 30.33
+cap XCDBN 22 -$cornerx -4.2 h
+cap XCDPM 22 $cornerx -4.2
+cap XCSV 22 -$cornerx 37.5 h
+cap XCDPT 22 $cornerx 37.5
+set topy [expr {[lindex [plate XCRP bottom] 3] + 1.35 + 11.2}]
+cap XCDBP 22 -$cornerx $topy h
+cap XCDPC 22 $cornerx $topy
+rect m2 [ringx XMNCS r] [expr {$y11 + 2.14}] 19.0 [ringy XMSLA t]
+rect m2 -19.0 [expr {$y11 + 2.14}] -15.4 [ringy XMSLA t]
+foreach sign {-1 1} {
+    tab [expr {$sign * 18.4}] 3.4 [expr {$sign * 17.7}] 5.6 [list [expr {$sign * 18.05}] 3.9 [expr {$sign * 18.05}] 5.1]
+    tab [expr {$sign * 21.0}] 48.7 [expr {$sign * 18.4}] 50.6 \
+        [list [expr {$sign * 20.6}] 49.8 [expr {$sign * 19.8}] 49.8 [expr {$sign * 19.0}] 49.8]
+    tab [expr {$sign * 19.0}] 91.0 [expr {$sign * 18.4}] [expr {$topy - 11.0}] [list [expr {$sign * 18.7}] 91.7]
+}
+
+# Top plates from the bias bus and the CMFB lines.
+via3 -12.8 -3.0
+hwire m4 -12.8 -19.0 -3.0 0.4
+vwire m4 30.0 [expr {$vpcm0 + 0.2}] [lindex [plate XCDPM top] 3]
+riser -22.6 {} [list 50.1 $lower(vcmb)]
+vwire m4 -22.6 50.1 [lindex [plate XCSV top] 3]
+via3 16.0 37.5
+hwire m4 16.0 19.0 37.5 0.4
+vwire m3 -13.6 [expr {$y11 - 2.3}] [expr {$topy + 0.7}]
+via3 -13.6 [expr {$topy + 0.5}]
+hwire m4 -13.6 -19.0 [expr {$topy + 0.5}] 0.4
+via3 15.2 $vbpc12
+hwire m4 15.2 19.0 $vbpc12 0.4
+
+# ---- Capacitor column -----------------------------------------------------
+
+set columnx 59.33
+cap XCDSM 30 $columnx -1.57
+cap XCDCM1 30 $columnx 31.49
+cap XCDCM2 30 $columnx 64.55
+cap XCDNC 22 55.33 92.88
+rect m3 42.1 -2.0 43.7 2.0
+foreach {low high} {XCDSM XCDCM1 XCDCM1 XCDCM2 XCDCM2 XCDNC} {
+    rect m3 50.0 [expr {[lindex [plate $low bottom] 3] - 0.5}] 52.0 [expr {[lindex [plate $high bottom] 1] + 0.5}]
+}
+vwire m4 46.0 [expr {[lindex [plate XCDCM1 top] 3] - 0.5}] [expr {[lindex [plate XCDCM2 top] 1] + 0.5}]
+vwire m3 14.4 -16.21 $vsumline
+via3 14.4 -16.0
+hwire m4 14.4 44.2 -16.0 0.4
+hwire m4 20.1 44.2 $lower(vocm) 0.4
+vwire m3 12.8 [expr {$y11 - 0.5}] 91.81
+via3 12.8 91.6
+hwire m4 12.8 44.2 91.6 0.4
+
+# The servo tail has no other vss metal nearby, so its sources run on
+# metal2 under the corner capacitor to the top of the column.
+set vsstop [expr {[lindex [plate XCDNC bottom] 3] + 1.0}]
+tab 44.0 [expr {$vsstop - 1.2}] 46.0 [expr {$vsstop + 0.5}] [list 45.0 $vsstop]
+hwire m2 [barx XMSVT 2] 45.2 $vsstop
+
+# ============================================================================
+# Ports and output
+# ============================================================================
+
+proc port {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+port vss   m2 -30.0 [expr {($y1 + $y2) / 2.0}]
+port vdd   m2 0.0 $vddline
+port ibias m4 -16.0 -3.0
+port vsum  m4 30.0 -16.0
+port vocm  m4 40.0 $lower(vocm)
+port inp   m4 -16.0 $inp_y
+port inn   m4 16.0 $inn_y
+port outp  m4 -15.0 $lower(outp)
+port outn  m4 15.0 $lower(outp)
+foreach net {p1 p1b p2 p2b} { port $net m4 0.0 $clock($net) }
+
+select top cell
+writeall force
+gds write hinro_core.gds
+quit -noprompt

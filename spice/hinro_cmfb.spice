@@ -8,15 +8,11 @@
 
 XCSP    cmc   outp  sky130_fd_pr__cap_mim_m3_1 w=11.05 l=11.05             $ 250 fF against 0.4 pF of load gates on cmc
 XCSN    cmc   outn  sky130_fd_pr__cap_mim_m3_1 w=11.05 l=11.05             $ 250 fF against 0.4 pF of load gates on cmc
-CBSP    outp  vss   12f                                                    $ bottom-plate estimate
-CBSN    outn  vss   12f                                                    $ bottom-plate estimate
 
 * ---- Refresh capacitors -----------------------------------------------------
 
 XCRP    rtp   rbp   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85               $ 50 fF, averages out the tie-switch drop
 XCRN    rtn   rbn   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85               $ 50 fF, averages out the tie-switch drop
-CBRP    rbp   vss   4f                                                     $ bottom-plate estimate
-CBRN    rbn   vss   4f                                                     $ bottom-plate estimate
 
 * ---- Refresh in p1 ----------------------------------------------------------
 
@@ -78,9 +74,5 @@ XM2NBN  rbn   p2    outn  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=
 XM2PBN  rbn   p2b   outn  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, 22 kOhm worst into 50 fF
 XM2NTN  rtn   p2    cmc   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 22 kOhm worst into 50 fF
 XM2PTN  rtn   p2b   cmc   vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, 22 kOhm worst into 50 fF
-
-* ---- Wire estimates ---------------------------------------------------------
-
-CWCMC   cmc   vss   10f   $ wire estimate
 
 .ends hinro_cmfb

@@ -42,8 +42,6 @@ XMPMN   pln   cmc  vdd   vdd sky130_fd_pr__pfet_01v8 w=78  l=0.5 nf=13 ad=12.18 
 * phase-2 output CM by 2 mV, so each switch has a dummy of its own size.
 XCCP    inp   pgp  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5                $ Cc 0.5 pF for k 0.7
 XCCN    inn   pgn  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5                $ Cc 0.5 pF for k 0.7
-CBPP    pgp   vss  20f                                                     $ bottom-plate estimate
-CBPN    pgn   vss  20f                                                     $ bottom-plate estimate
 XMRSP   pgp   p1   vpcm  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for low injection, 4 kOhm at ss
 XMRSN   pgn   p1   vpcm  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for low injection, 4 kOhm at ss
 XMRDP   pgp   p1b  pgp   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, takes back the restore charge
@@ -55,14 +53,5 @@ XMONP   outp  p1   vocm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58
 XMOPP   outp  p1b  vocm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
 XMONN   outn  p1   vocm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
 XMOPN   outn  p1b  vocm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT TG, 3.5 kOhm at 0.9 V at ss cold
-
-* ---- Wire estimates ---------------------------------------------------------
-
-CWSP    inp   vss  10f   $ wire estimate
-CWSN    inn   vss  10f   $ wire estimate
-CWCP    cnp   vss  10f   $ wire estimate
-CWCN    cnn   vss  10f   $ wire estimate
-CWOP    outp  vss  20f   $ wire estimate
-CWON    outn  vss  20f   $ wire estimate
 
 .ends hinro_ota
