@@ -85,7 +85,7 @@ proc mos {name model w l nf x y args} {
     set ring [cellname list property $def FIXED_BBOX]
     set gate [expr {[string match p* $model] ? 0.32 : 0.275}]
     set device($name) [dict create w $w l $l nf $nf x $x y $y pitch [expr {$l + 0.29}] \
-        gate $gate rx [expr {[lindex $ring 2] * 0.005}] ry [expr {[lindex $ring 3] * 0.005}]]
+        gate $gate halfwidth [expr {[lindex $ring 2] * 0.005}] halfheight [expr {[lindex $ring 3] * 0.005}]]
 }
 
 proc get {name key} { global device; dict get $device($name) $key }
@@ -96,8 +96,8 @@ proc ringwidth {nf l} { expr {$nf * ($l + 0.29) + 1.14} }
 # Bar k of a device (0 to nf) is a drain when k is even.
 proc barx {name k} { expr {[get $name x] + ($k - [get $name nf] / 2.0) * [get $name pitch]} }
 proc fingerx {name k} { expr {[get $name x] + ($k + 0.5 - [get $name nf] / 2.0) * [get $name pitch]} }
-proc ringx {name side} { expr {[get $name x] + ($side eq "r" ? 1 : -1) * [get $name rx]} }
-proc ringy {name side} { expr {[get $name y] + ($side eq "t" ? 1 : -1) * [get $name ry]} }
+proc ringx {name side} { expr {[get $name x] + ($side eq "r" ? 1 : -1) * [get $name halfwidth]} }
+proc ringy {name side} { expr {[get $name y] + ($side eq "t" ? 1 : -1) * [get $name halfheight]} }
 proc pady {name side} {
     set offset [expr {[get $name w] / 2.0 + [get $name gate]}]
     expr {[get $name y] + ($side eq "t" ? $offset : -$offset)}
@@ -174,7 +174,7 @@ proc rails {first last} {
 # Rows stack upwards from y = 0 with 0.6 um between ring lines, or 1.5 um
 # where the n-well starts.
 set gap   0.6
-set npgap 1.5
+set wellgap 1.5
 # The row below is named by its first and last device.
 proc nextrow {below w type spacing} {
     lassign $below first last
@@ -191,16 +191,16 @@ proc nextrow {below w type spacing} {
 
 # The mirrors of ibias sit in the middle of the first tail row, in the tail's
 # orientation, and their cascodes in the bias row below them.
-set n25 {nfet_01v8 2.5 1}
+set tailn {nfet_01v8 2.5 1}
 set mirrors {XMS3T 2 XMS1T 2 XMBNT 4 XMNCK 4 XMS2T 2 XMS4T 2 XMBXN 2}
-set items [list [list XMTAIL1 {*}$n25 15]]
-foreach {name nf} $mirrors { lappend items [list $name {*}$n25 $nf] }
-lappend items [list XMTAIL2 {*}$n25 15]
+set items [list [list XMTAIL1 {*}$tailn 15]]
+foreach {name nf} $mirrors { lappend items [list $name {*}$tailn $nf] }
+lappend items [list XMTAIL2 {*}$tailn 15]
 set y1 2.035
 row [expr {-[rowwidth $items] / 2.0}] $y1 $items
 rails XMTAIL1 XMTAIL2
 set y2 [nextrow {XMTAIL1 XMTAIL2} 2.5 n $gap]
-set items [list [list XMTAIL3 {*}$n25 25] [list XMTAIL4 {*}$n25 25]]
+set items [list [list XMTAIL3 {*}$tailn 25] [list XMTAIL4 {*}$tailn 25]]
 row [expr {-[rowwidth $items] / 2.0}] $y2 $items
 rails XMTAIL3 XMTAIL4
 
@@ -223,20 +223,21 @@ proc drains {name dy} {
     hwire m2 [expr {[barx $name 0] - 0.2}] [expr {[barx $name [expr {[get $name nf] & ~1}]] + 0.2}] $y
     return $y
 }
-foreach name [list XMTAIL1 {*}[dict keys $mirrors] XMTAIL2] { set dtrack($name) [drains $name -0.6] }
-hwire m2 -17.5 -16.8 $dtrack(XMTAIL1)
-hwire m2 16.8 17.5 $dtrack(XMTAIL2)
+foreach name [list XMTAIL1 {*}[dict keys $mirrors] XMTAIL2] { set drainy($name) [drains $name -0.6] }
+hwire m2 -17.5 -16.8 $drainy(XMTAIL1)
+hwire m2 16.8 17.5 $drainy(XMTAIL2)
 set ntail2 [expr {$y2 + 0.6}]
 hwire m2 [expr {[barx XMTAIL3 0] - 0.2}] [expr {[barx XMTAIL4 24] + 0.2}] $ntail2
 
 # ---- Bias row --------------------------------------------------------------
 
-# The cascodes of the mirrors hang below the first tail row with their top
-# ring lines at -0.6; each mirror drain drops straight into its cascode source.
-set n3204 {nfet_01v8 3.2 0.4}
+# The mirror cascodes, the vbnc follower and the vsum replica hang below the
+# first tail row with their top ring lines at -0.6, so each mirror drain drops
+# on metal2 into the source beneath it.
+set cascoden {nfet_01v8 3.2 0.4}
 set y0 -2.985
-row -14.655 $y0 [list [list XMS3C {*}$n3204 1] [list XMS1C {*}$n3204 1] [list XMBNC {*}$n3204 2]]
-row 8.15 $y0 [list [list XMS2C {*}$n3204 1] [list XMS4C {*}$n3204 1] [list XMSUMA {*}$n3204 1]]
+row -14.655 $y0 [list [list XMS3C {*}$cascoden 1] [list XMS1C {*}$cascoden 1] [list XMBNC {*}$cascoden 2]]
+row 8.15 $y0 [list [list XMS2C {*}$cascoden 1] [list XMS4C {*}$cascoden 1] [list XMSUMA {*}$cascoden 1]]
 mos XMNCF nfet_01v8_lvt 10 0.5 8 1.29 -6.385
 mos XMNCA nfet_01v8 7 0.5 1 6.585 -4.885
 mos XMSUMB nfet_01v8 0.8 1 1 15.455 -1.785
@@ -248,19 +249,19 @@ rect m1 [ringx XMS3C l] [ringy XMS3C t] [ringx XMTAIL2 r] [ringy XMTAIL1 b]
 # Gates: vsum on the bottom bars, joined below the row.
 foreach {first last} {XMS3C XMBNC XMS2C XMSUMA} {
     gatebar $first t [expr {[fingerx $first 0] - 0.18}] [expr {[fingerx $last [expr {[get $last nf] - 1}]] + 0.18}]
-    set vsum0 [gatebar $first b [expr {[fingerx $first 0] - 0.18}] [expr {[fingerx $last [expr {[get $last nf] - 1}]] + 0.18}]]
+    set vsumbar [gatebar $first b [expr {[fingerx $first 0] - 0.18}] [expr {[fingerx $last [expr {[get $last nf] - 1}]] + 0.18}]]
 }
 gatebar XMNCF t
-set vsumf [gatebar XMNCF b]
+set vsumfollower [gatebar XMNCF b]
 gatebar XMSUMB t
-set vsumb [gatebar XMSUMB b 14.2]
+set vsumtriode [gatebar XMSUMB b 14.2]
 gatebar XMNCA t
-set vbnc0 [gatebar XMNCA b [expr {[barx XMNCA 0] - 0.115}]]
+gatebar XMNCA b [expr {[barx XMNCA 0] - 0.115}]
 rect m1 [expr {[barx XMNCA 0] - 0.115}] [pady XMNCA b] [expr {[barx XMNCA 0] + 0.115}] [expr {[get XMNCA y] - 3.5}]
 rect m1 [expr {[barx XMSUMA 0] - 0.115}] [pady XMSUMA b] [expr {[barx XMSUMA 0] + 0.115}] [expr {$y0 - 1.6}]
 set vsumline -13.0
 hwire m2 -12.1 14.6 $vsumline
-foreach {x y} [list -11.91 $vsum0 1.29 $vsumf 10.895 $vsum0] {
+foreach {x y} [list -11.91 $vsumbar 1.29 $vsumfollower 10.895 $vsumbar] {
     via1 $x $y h
     vwire m2 $x $vsumline $y 0.32
 }
@@ -293,7 +294,7 @@ foreach {name dy x1 x2} {XMS3C -0.6 -14.6 {} XMS1C -1.2 -13.79 {} XMBNC -0.6 -12
     if {$x1 eq {}} { set x1 [expr {$x0 - 0.2}] }
     if {$x2 eq {}} { set x2 [expr {$x3 + 0.2}] }
     hwire m2 $x1 $x2 $y
-    set busy($name) $y
+    set drainy($name) $y
 }
 foreach k {0 2 4 6 8} { via1 [barx XMNCF $k] -8.385 }
 hwire m2 [expr {[barx XMNCF 0] - 0.2}] [expr {[barx XMNCF 8] + 0.2}] -8.385
@@ -352,6 +353,8 @@ foreach name $cascn { lappend items [list $name nfet_01v8 8 0.5 2] }
 set y4 [nextrow {XDNL XDNR} 8 n $gap]
 row [expr {-[rowwidth $items] / 2.0}] $y4 $items
 rails [lindex $cascn 0] [lindex $cascn end]
+rect m1 [ringx XDNL l] [ringy XMTAIL3 t] [ringx XDNR r] [ringy XDNL b]
+rect m1 [ringx XDNL l] [ringy XDNL t] [ringx XDNR r] [ringy [lindex $cascn 0] b]
 set vbnc_y [gatebar [lindex $cascn 0] t [expr {[fingerx [lindex $cascn 0] 0] - 0.23}] \
     [expr {[fingerx [lindex $cascn end] 1] + 0.23}]]
 foreach name $cascn {
@@ -370,7 +373,7 @@ foreach dy {3.0 2.2 -2.2 -3.0} { hwire m2 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 
 set ppair [list XDPL {*}[pattern XMPINP XMPINN ABBAABBA] XDPR]
 set items {}
 foreach name $ppair { lappend items [list $name pfet_01v8 9 0.5 2] }
-set y5 [nextrow [list [lindex $cascn 0] [lindex $cascn end]] 9 p $npgap]
+set y5 [nextrow [list [lindex $cascn 0] [lindex $cascn end]] 9 p $wellgap]
 row [expr {-[rowwidth $items] / 2.0}] $y5 $items
 rails XDPL XDPR
 dummy XDPL; dummy XDPR
@@ -398,24 +401,24 @@ hwire m2 -12.2 12.2 [expr {$y5 + 2.2}]
 
 # ---- PMOS tail rows -------------------------------------------------------
 
-set p51 {pfet_01v8 5 1}
+set tailp {pfet_01v8 5 1}
 set y6 [nextrow {XDPL XDPR} 5 p $gap]
-set items [list [list XMPTAIL1 {*}$p51 14] [list XMBPT1 {*}$p51 2] [list XMPTAIL2 {*}$p51 14]]
+set items [list [list XMPTAIL1 {*}$tailp 14] [list XMBPT1 {*}$tailp 2] [list XMPTAIL2 {*}$tailp 14]]
 row [expr {-[rowwidth $items] / 2.0}] $y6 $items
 rails XMPTAIL1 XMPTAIL2
 set y7 [nextrow {XMPTAIL1 XMPTAIL2} 5 p $gap]
-set items [list [list XMPTAIL3 {*}$p51 14] [list XMBPT2 {*}$p51 2] [list XMPTAIL4 {*}$p51 14]]
+set items [list [list XMPTAIL3 {*}$tailp 14] [list XMBPT2 {*}$tailp 2] [list XMPTAIL4 {*}$tailp 14]]
 row [expr {-[rowwidth $items] / 2.0}] $y7 $items
 rails XMPTAIL3 XMPTAIL4
-set ptleft  [ringx XMPTAIL1 l]
-set ptright [ringx XMPTAIL2 r]
-set vbpt1 [gatebar XMPTAIL1 b [expr {$ptleft + 0.5}] [expr {$ptright - 0.5}]]
-set vbpt2 [gatebar XMPTAIL3 t [expr {$ptleft + 0.5}] [expr {$ptright - 0.5}]]
-foreach name {XMPTAIL1 XMBPT1 XMPTAIL2} { barvias $name s 1.2; set dtrack($name) [drains $name -1.2]; barvias $name d -1.2 }
-foreach name {XMPTAIL3 XMBPT2 XMPTAIL4} { barvias $name s -1.2; set dtrack($name) [drains $name 1.2]; barvias $name d 1.2 }
-rect m1 $ptleft [ringy XMPTAIL1 t] $ptright [ringy XMPTAIL3 b]
-rect m2 $ptleft [expr {$y6 + 1.04}] $ptright [expr {$y7 - 1.04}]
-for {set x [expr {$ptleft + 0.6}]} {$x < $ptright - 0.5} {set x [expr {$x + 2.0}]} {
+set ptailleft  [ringx XMPTAIL1 l]
+set ptailright [ringx XMPTAIL2 r]
+set vbpt1 [gatebar XMPTAIL1 b [expr {$ptailleft + 0.5}] [expr {$ptailright - 0.5}]]
+set vbpt2 [gatebar XMPTAIL3 t [expr {$ptailleft + 0.5}] [expr {$ptailright - 0.5}]]
+foreach name {XMPTAIL1 XMBPT1 XMPTAIL2} { barvias $name s 1.2; set drainy($name) [drains $name -1.2]; barvias $name d -1.2 }
+foreach name {XMPTAIL3 XMBPT2 XMPTAIL4} { barvias $name s -1.2; set drainy($name) [drains $name 1.2]; barvias $name d 1.2 }
+rect m1 $ptailleft [ringy XMPTAIL1 t] $ptailright [ringy XMPTAIL3 b]
+rect m2 $ptailleft [expr {$y6 + 1.04}] $ptailright [expr {$y7 - 1.04}]
+for {set x [expr {$ptailleft + 0.6}]} {$x < $ptailright - 0.5} {set x [expr {$x + 2.0}]} {
     via1 $x [ringy XMPTAIL1 t] h; via1 $x [ringy XMPTAIL3 b] h
 }
 
@@ -443,17 +446,17 @@ foreach dy {-4.0 -3.2 3.2 4.0} { hwire m2 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 
 # ---- PMOS loads -----------------------------------------------------------
 
 # Thirteen fingers split 7 + 6 so each side's half sits at both ends.
-set p605 {pfet_01v8 6 0.5}
+set loadp {pfet_01v8 6 0.5}
 set y9 [nextrow [list [lindex $cascp 0] [lindex $cascp end]] 6 p $gap]
-set items [list [list XMPLP1 {*}$p605 7] [list XMPLN1 {*}$p605 6] [list XMPLN2 {*}$p605 7] [list XMPLP2 {*}$p605 6]]
+set items [list [list XMPLP1 {*}$loadp 7] [list XMPLN1 {*}$loadp 6] [list XMPLN2 {*}$loadp 7] [list XMPLP2 {*}$loadp 6]]
 row [expr {-[rowwidth $items] / 2.0}] $y9 $items
 rails XMPLP1 XMPLP2
 set y10 [nextrow {XMPLP1 XMPLP2} 6 p $gap]
-set items [list [list XMPMP1 {*}$p605 6] [list XMPMN1 {*}$p605 7] [list XMPMN2 {*}$p605 6] [list XMPMP2 {*}$p605 7]]
+set items [list [list XMPMP1 {*}$loadp 6] [list XMPMN1 {*}$loadp 7] [list XMPMN2 {*}$loadp 6] [list XMPMP2 {*}$loadp 7]]
 row [expr {-[rowwidth $items] / 2.0}] $y10 $items
 rails XMPMP1 XMPMP2
-set ldleft  [ringx XMPLP1 l]
-set ldright [ringx XMPLP2 r]
+set loadleft  [ringx XMPLP1 l]
+set loadright [ringx XMPLP2 r]
 set vbp_y [gatebar XMPLP1 b [expr {[fingerx XMPLP1 0] - 0.23}] [expr {[fingerx XMPLP2 5] + 0.23}]]
 set cmc_y [gatebar XMPMP1 t [expr {[fingerx XMPMP1 0] - 0.23}] [expr {[fingerx XMPMP2 6] + 0.23}]]
 foreach name {XMPLP1 XMPLN1 XMPLN2 XMPLP2} {
@@ -468,13 +471,13 @@ hwire m2 [expr {[barx XMPLP1 0] - 0.2}] [expr {[barx XMPLP2 6] + 0.2}] [expr {$y
 hwire m2 [expr {[barx XMPLP1 0] - 0.2}] [expr {[barx XMPLP2 6] + 0.2}] [expr {$y9 - 1.2}]
 hwire m2 [expr {[barx XMPMP1 0] - 0.2}] [expr {[barx XMPMP2 6] + 0.2}] [expr {$y10 + 2.0}]
 hwire m2 [expr {[barx XMPMP1 0] - 0.2}] [expr {[barx XMPMP2 6] + 0.2}] [expr {$y10 + 1.2}]
-rect m1 $ldleft [ringy XMPLP1 t] $ldright [ringy XMPMP1 b]
-rect m2 $ldleft [expr {$y9 + 1.34}] $ldright [expr {$y10 - 1.34}]
-for {set x [expr {$ldleft + 0.6}]} {$x < $ldright - 0.5} {set x [expr {$x + 2.0}]} {
+rect m1 $loadleft [ringy XMPLP1 t] $loadright [ringy XMPMP1 b]
+rect m2 $loadleft [expr {$y9 + 1.34}] $loadright [expr {$y10 - 1.34}]
+for {set x [expr {$loadleft + 0.6}]} {$x < $loadright - 0.5} {set x [expr {$x + 2.0}]} {
     via1 $x [ringy XMPLP1 t] h; via1 $x [ringy XMPMP1 b] h
 }
 
-# ---- Bias PMOS rows --------------------------------------------------------
+# ---- Bias PMOS row ---------------------------------------------------------
 
 # Diode: a bottom gate bar run out to drain bar k and joined to it.
 proc diode {name k x2} {
@@ -487,11 +490,11 @@ proc diode {name k x2} {
 
 set y11 [nextrow {XMPMP1 XMPMP2} 6 p $gap]
 set items [list [list XMSLA pfet_01v8 6 1 1] [list XMSLB pfet_01v8 6 1 1]]
-foreach name {XMBPL XMBPC XMPCA XMBXP XMSUMS XMNCS} { lappend items [list $name {*}$p605 2] }
+foreach name {XMBPL XMBPC XMPCA XMBXP XMSUMS XMNCS} { lappend items [list $name {*}$loadp 2] }
 row [expr {-[rowwidth $items] / 2.0}] $y11 $items
 rails XMSLA XMNCS
 diode XMSLA 0 [expr {[fingerx XMSLB 0] + 0.48}]
-set vbp11 [gatebar XMBPL b]
+set vbpload [gatebar XMBPL b]
 gatebar XMBPC b [expr {[fingerx XMBPC 0] - 0.23}] [expr {[barx XMPCA 2] + 0.115}]
 rect m1 [expr {[barx XMPCA 2] - 0.115}] [expr {[pady XMPCA b] + 0.115}] [expr {[barx XMPCA 2] + 0.115}] [expr {$y11 - 3.0}]
 diode XMBXP 0 [expr {[fingerx XMNCS 1] + 0.23}]
@@ -508,13 +511,13 @@ foreach {name which dy} {XMSLA d -0.5 XMSLB d -0.5 XMBPL d -0.5 XMBPC s -0.5 XMB
                          XMPCA d -2.3 XMPCA s -0.5 XMBXP d -1.7 XMSUMS d -1.1 XMNCS d -0.5} {
     barvias $name $which $dy
 }
-set sva11  [expr {$y11 - 0.5}]
+set sva11 [expr {$y11 - 0.5}]
 hwire m2 [expr {[barx XMSLA 0] - 0.2}] [expr {[barx XMSLA 0] + 0.2}] $sva11
 hwire m2 [expr {[barx XMSLB 0] - 0.2}] [expr {[barx XMSLB 0] + 0.2}] $sva11
 hwire m2 [expr {[barx XMBPL 0] - 0.2}] [expr {[barx XMBPC 1] + 0.2}] [expr {$y11 - 0.5}]
 hwire m2 -13.79 [expr {[barx XMBPC 2] + 0.2}] [expr {$y11 - 2.3}]
-via1 [get XMBPL x] $vbp11 h
-vwire m2 [get XMBPL x] $vbp11 [expr {$y11 - 2.3}] 0.32
+via1 [get XMBPL x] $vbpload h
+vwire m2 [get XMBPL x] $vbpload [expr {$y11 - 2.3}] 0.32
 hwire m2 [expr {[barx XMPCA 0] - 0.2}] 15.39 [expr {$y11 - 2.3}]
 hwire m2 [expr {[barx XMPCA 1] - 0.2}] 2.72 [expr {$y11 - 0.5}]
 hwire m2 [expr {[barx XMBXP 0] - 0.2}] 13.79 [expr {$y11 - 1.7}]
@@ -523,31 +526,31 @@ hwire m2 [expr {[barx XMNCS 0] - 0.2}] 12.99 [expr {$y11 - 0.5}]
 
 # ---- Replica and cascode-gate PMOS ----------------------------------------
 
-set yb12 [expr {[ringy XMSLA t] + $gap}]
-row -4.08 [expr {$yb12 + 3.33}] [list [list XMPMA pfet_01v8 5 0.5 2] [list XMBPI pfet_01v8 5 0.5 2]]
-mos XMPMB pfet_01v8 1.8 1 1 -5.895 [expr {$yb12 + 1.73}]
-mos XMPCB pfet_01v8 2.7 1 1 3.175 [expr {$yb12 + 2.18}]
-rect nwell [expr {[ringx XMSLA l] - 0.265}] [ringy XMSLA t] [expr {[ringx XMNCS r] + 0.265}] $yb12
-rect nwell [expr {[ringx XMPMB l] - 0.265}] $yb12 [expr {[ringx XMPCB r] + 0.265}] [ringy XMPMA t]
+set base12 [expr {[ringy XMSLA t] + $gap}]
+row -4.08 [expr {$base12 + 3.33}] [list [list XMPMA pfet_01v8 5 0.5 2] [list XMBPI pfet_01v8 5 0.5 2]]
+mos XMPMB pfet_01v8 1.8 1 1 -5.895 [expr {$base12 + 1.73}]
+mos XMPCB pfet_01v8 2.7 1 1 3.175 [expr {$base12 + 2.18}]
+rect nwell [expr {[ringx XMSLA l] - 0.265}] [ringy XMSLA t] [expr {[ringx XMNCS r] + 0.265}] $base12
+rect nwell [expr {[ringx XMPMB l] - 0.265}] $base12 [expr {[ringx XMPCB r] + 0.265}] [ringy XMPMA t]
 rails XMPMA XMBPI
 rails XMPMB XMPMB
 rails XMPCB XMPCB
 
 # vpcm on one bottom bar across the replica, its cascode and its triode device.
-set vpcm12 [gatebar XMPMB b [expr {[fingerx XMPMB 0] - 0.48}] [expr {[fingerx XMBPI 1] + 0.23}]]
+gatebar XMPMB b [expr {[fingerx XMPMB 0] - 0.48}] [expr {[fingerx XMBPI 1] + 0.23}]
 rect m1 [expr {[barx XMPMA 0] - 0.115}] [expr {[pady XMPMA b] + 0.115}] [expr {[barx XMPMA 0] + 0.115}] \
     [expr {[get XMPMA y] - 2.5}]
-set vbpc12 [gatebar XMPCB t]
+set vbpcgate [gatebar XMPCB t]
 gatebar XMPCB b
 gatebar XMPMB t
-via1 [get XMPCB x] $vbpc12 h
-hwire m2 [get XMPCB x] 15.39 $vbpc12
+via1 [get XMPCB x] $vbpcgate h
+hwire m2 [get XMPCB x] 15.39 $vbpcgate
 
-set top12 [expr {$yb12 + 4.5}]
-barvias XMPMA d [expr {$top12 - [get XMPMA y]}]
-barvias XMBPI d [expr {$top12 - [get XMPMA y]}]
-hwire m2 -14.59 [expr {[barx XMPMA 2] + 0.2}] $top12
-hwire m2 [expr {[barx XMBPI 0] - 0.2}] 16.19 $top12
+set drain12 [expr {$base12 + 4.5}]
+barvias XMPMA d [expr {$drain12 - [get XMPMA y]}]
+barvias XMBPI d [expr {$drain12 - [get XMPMA y]}]
+hwire m2 -14.59 [expr {[barx XMPMA 2] + 0.2}] $drain12
+hwire m2 [expr {[barx XMBPI 0] - 0.2}] 16.19 $drain12
 set pm1 [expr {[get XMPMB y] + 0.5}]
 via1 [barx XMPMB 0] $pm1
 via1 [barx XMPMA 1] $pm1
@@ -563,9 +566,9 @@ foreach name {XMPMB XMPCB} {
 
 # ---- CMFB servo NMOS ------------------------------------------------------
 
-set yb13 [expr {[ringy XMPMA t] + $npgap}]
-row -5.72 [expr {$yb13 + 2.785}] [list [list XMSA nfet_01v8 4 2 2] [list XMSB nfet_01v8 4 2 2]]
-mos XMSVT nfet_01v8 2.5 2 2 9.18 [expr {$yb13 + 2.035}]
+set base13 [expr {[ringy XMPMA t] + $wellgap}]
+row -5.72 [expr {$base13 + 2.785}] [list [list XMSA nfet_01v8 4 2 2] [list XMSB nfet_01v8 4 2 2]]
+mos XMSVT nfet_01v8 2.5 2 2 9.18 [expr {$base13 + 2.035}]
 rails XMSA XMSB
 rails XMSVT XMSVT
 set y13 [get XMSA y]
@@ -617,42 +620,44 @@ riser [barx XMPCB 0] [list [expr {$y11 - 0.5}] $pm1]
 
 # ---- Bias bus -------------------------------------------------------------
 
+# The bus risers stand 0.8 um apart from |x| = 12.8 outwards, ibias, vbp,
+# vpcm and vdd on the left and vbnc, vbpx, vsum, vbpc and vbpt on the right.
 # Gate bar tap: via1 and via2 under a riser.
 proc tap {x y} { via1 $x $y h; via2 $x $y }
 
-set vbnc0 -7.5
-set vdd0 -8.385
-hwire m4 [barx XMNCA 0] 12.8 $vbnc0 0.4
-via3 12.8 $vbnc0
-hwire m4 -15.2 [barx XMNCF 0] $vdd0 0.4
-via3 -15.2 $vdd0
-set svt_y [expr {[pady XMSVT b] - 0.035}]
+set vbncjog -7.5
+set vddjog -8.385
+hwire m4 [barx XMNCA 0] 12.8 $vbncjog 0.4
+via3 12.8 $vbncjog
+hwire m4 -15.2 [barx XMNCF 0] $vddjog 0.4
+via3 -15.2 $vddjog
+set servotail [expr {[pady XMSVT b] - 0.035}]
 gatebar XMSVT t
 gatebar XMSVT b [expr {[fingerx XMSVT 0] - 0.98}] [expr {[fingerx XMSVT 1] + 0.98}]
-via1 [get XMSVT x] $svt_y h
-hwire m2 -12.99 [expr {[get XMSVT x] + 0.16}] $svt_y
-riser -12.8 [list $busy(XMBNC) $svt_y]
+via1 [get XMSVT x] $servotail h
+hwire m2 -12.99 [expr {[get XMSVT x] + 0.16}] $servotail
+riser -12.8 [list $drainy(XMBNC) $servotail]
 tap -12.8 $ibias1
 tap -12.8 $ibias2
 rect m1 -13.8 [expr {$vbp_y - 0.15}] [expr {[fingerx XMPLP1 0] - 0.2}] [expr {$vbp_y + 0.15}]
-riser -13.6 [list $busy(XMS1C) [expr {$y11 - 2.3}]]
+riser -13.6 [list $drainy(XMS1C) [expr {$y11 - 2.3}]]
 tap -13.6 $vbp_y
-riser -14.4 [list $busy(XMS3C) $top12]
-vwire m3 -15.2 $vdd0 [expr {$y11 + 2.5}]
-rect m2 -15.4 [expr {$y9 + 1.34}] $ldleft [expr {$y10 - 1.34}]
+riser -14.4 [list $drainy(XMS3C) $drain12]
+vwire m3 -15.2 $vddjog [expr {$y11 + 2.5}]
+rect m2 -15.4 [expr {$y9 + 1.34}] $loadleft [expr {$y10 - 1.34}]
 rect m2 -15.4 [expr {$y11 + 2.14}] [ringx XMSLA l] [ringy XMSLA t]
 foreach y [list [expr {($y6 + $y7) / 2.0}] [expr {($y9 + $y10) / 2.0}] [expr {$y11 + 2.5}]] { via2 -15.2 $y }
 riser [barx XMSLA 0] [list $sva11 $sva13]
 riser [barx XMSLB 0] [list $sva11 $vcmb13]
-riser 12.8 [list $vbnc0 [expr {$y11 - 0.5}]]
+riser 12.8 [list $vbncjog [expr {$y11 - 0.5}]]
 tap 12.8 $vbnc_y
-riser 13.6 [list $dtrack(XMBXN) [expr {$y11 - 1.7}]]
+riser 13.6 [list $drainy(XMBXN) [expr {$y11 - 1.7}]]
 riser 14.4 [list $vsumline [expr {$y11 - 1.1}]]
-riser 15.2 [list $busy(XMS2C) $vbpc12]
+riser 15.2 [list $drainy(XMS2C) $vbpcgate]
 via2 15.2 [expr {$y11 - 2.3}]
 tap 15.2 $vbpc_y
-riser 16.0 [list $busy(XMS4C) $top12]
-tap 14.4 $vsumb
+riser 16.0 [list $drainy(XMS4C) $drain12]
+tap 14.4 $vsumtriode
 tap 16.0 $vbpt1
 tap 16.0 $vbpt2
 
@@ -666,15 +671,16 @@ tap 16.0 $vbpt2
 # to the upper metal4 lines and the outer one dropping to the lower ones.
 # Gates reach metal2 tracks through metal1 stubs past the rings.
 
-set tg(x0)    21.3
-set tg(pitch) 2.4
-set tg(yl0)   62.8
-set tg(ptop)  [expr {$tg(yl0) + 10.7}]
-set tg(nbot)  [expr {$tg(ptop) + 2.0}]
-foreach {net dy} {cmc 0 outp 0.8 vcmb 1.6 vocm 2.4} { set lower($net) [expr {$tg(yl0) + $dy}] }
-foreach {net dy} {p1b -6.3 p2b -6.9 p1 -7.5} { set ptrack($net) [expr {$tg(ptop) + $dy}] }
-foreach {net dy} {p1 4.2 p2 4.8 p1b 5.4} { set ntrack($net) [expr {$tg(nbot) + $dy}] }
-foreach {net dy} {outp 6.2 gs 7.0 rbp 7.8 rtp 8.6} { set upper($net) [expr {$tg(nbot) + $dy}] }
+set cmfb(first)      21.3
+set cmfb(pitch)      2.4
+set cmfb(columns)    8
+set cmfb(base)       62.8
+set cmfb(pmostop)    [expr {$cmfb(base) + 10.7}]
+set cmfb(nmosbottom) [expr {$cmfb(pmostop) + 2.0}]
+foreach {net dy} {cmc 0 outp 0.8 vcmb 1.6 vocm 2.4} { set lower($net) [expr {$cmfb(base) + $dy}] }
+foreach {net dy} {p1b -6.3 p2b -6.9 p1 -7.5} { set pgate($net) [expr {$cmfb(pmostop) + $dy}] }
+foreach {net dy} {p1 4.2 p2 4.8 p1b 5.4} { set ngate($net) [expr {$cmfb(nmosbottom) + $dy}] }
+foreach {net dy} {outp 6.2 gs 7.0 rbp 7.8 rtp 8.6} { set upper($net) [expr {$cmfb(nmosbottom) + $dy}] }
 
 proc railstrip {x1 x2 y} {
     hwire li $x1 $x2 $y 0.17
@@ -684,31 +690,31 @@ proc railstrip {x1 x2 y} {
 # Column: NMOS name, model, width, gate; PMOS likewise or {}; inner and outer
 # nets (the outer one is a pair of nets for an NMOS alone).
 proc column {sign index nmos pmos inner outer} {
-    global tg lower upper ntrack ptrack
-    set x [expr {$sign * ($tg(x0) + $index * $tg(pitch))}]
+    global cmfb lower upper ngate pgate
+    set x [expr {$sign * ($cmfb(first) + $index * $cmfb(pitch))}]
     set in [expr {$x - $sign * 0.27}]
     set out [expr {$x + $sign * 0.27}]
-    set low [expr {$tg(ptop) + 0.6}]
-    set high [expr {$tg(ptop) + 1.4}]
+    set low [expr {$cmfb(pmostop) + 0.6}]
+    set high [expr {$cmfb(pmostop) + 1.4}]
 
-    lassign $nmos name model w l gate
-    set ry [expr {($w + 1.57) / 2.0}]
-    mos $name $model $w $l 1 $x [expr {$tg(nbot) + $ry}]
+    lassign $nmos name model w l nclock
+    set half [expr {($w + 1.57) / 2.0}]
+    mos $name $model $w $l 1 $x [expr {$cmfb(nmosbottom) + $half}]
     set top [gatebar $name t]
     gatebar $name b
-    vwire m1 $x $top $ntrack($gate) 0.26
-    via1 $x $ntrack($gate) h
+    vwire m1 $x $top $ngate($nclock) 0.26
+    via1 $x $ngate($nclock) h
     set ny [get $name y]
     foreach k {0 1} { via1 [barx $name $k] $ny n }
 
     if {$pmos ne {}} {
-        lassign $pmos pname pmodel pw pl pgate
-        set pry [expr {($pw + 1.66) / 2.0}]
-        mos $pname $pmodel $pw $pl 1 $x [expr {$tg(ptop) - $pry}]
+        lassign $pmos pname pmodel pw pl pclock
+        set half [expr {($pw + 1.66) / 2.0}]
+        mos $pname $pmodel $pw $pl 1 $x [expr {$cmfb(pmostop) - $half}]
         set bottom [gatebar $pname b]
         gatebar $pname t
-        vwire m1 $x $bottom $ptrack($pgate) 0.26
-        via1 $x $ptrack($pgate) h
+        vwire m1 $x $bottom $pgate($pclock) 0.26
+        via1 $x $pgate($pclock) h
         set py [get $pname y]
         foreach k {0 1} { via1 [barx $pname $k] $py n }
     } else {
@@ -731,43 +737,43 @@ proc column {sign index nmos pmos inner outer} {
     }
 }
 
-proc block {sign suffix columns} {
-    global tg lower upper ntrack ptrack
+proc block {sign columns} {
+    global cmfb lower upper ngate pgate
     set index 0
     foreach item $columns {
         column $sign $index {*}$item
         incr index
     }
-    set inner [expr {$sign * ($tg(x0) - 1.2)}]
-    set outer [expr {$sign * ($tg(x0) + $index * $tg(pitch) - 1.2)}]
-    railstrip $inner $outer $tg(nbot)
-    railstrip $inner $outer $tg(ptop)
-    rect nwell $inner [expr {$ptrack(p1b) + 0.2}] $outer [expr {$tg(ptop) + 0.265}]
-    foreach net [array names ntrack] { hwire m2 $inner $outer $ntrack($net) }
-    foreach net [array names ptrack] { hwire m2 $inner $outer $ptrack($net) }
+    set inner [expr {$sign * ($cmfb(first) - 1.2)}]
+    set outer [expr {$sign * ($cmfb(first) + $cmfb(columns) * $cmfb(pitch) - 1.2)}]
+    railstrip $inner $outer $cmfb(nmosbottom)
+    railstrip $inner $outer $cmfb(pmostop)
+    rect nwell $inner [expr {$pgate(p1b) + 0.2}] $outer [expr {$cmfb(pmostop) + 0.265}]
+    foreach net [array names ngate] { hwire m2 $inner $outer $ngate($net) }
+    foreach net [array names pgate] { hwire m2 $inner $outer $pgate($net) }
     foreach net [array names lower] { hwire m4 $inner $outer $lower($net) 0.4 }
     foreach net [array names upper] { hwire m4 $inner $outer $upper($net) 0.4 }
 }
 
-set nsw {nfet_01v8_lvt 0.42 0.15}
-set psw {pfet_01v8_lvt 0.84 0.35}
-block -1 P [list \
+set switchn {nfet_01v8_lvt 0.42 0.15}
+set switchp {pfet_01v8_lvt 0.84 0.35}
+block -1 [list \
     [list [list XMONP nfet_01v8_lvt 2 0.15 p1] [list XMOPP pfet_01v8_lvt 4 0.35 p1b] outp vocm] \
-    [list [list XMGNP {*}$nsw p1] [list XMGPP {*}$psw p1b] gs outp] \
-    [list [list XM2NBP {*}$nsw p2] [list XM2PBP {*}$psw p2b] rbp outp] \
-    [list [list XM1NBP {*}$nsw p1] [list XM1PBP {*}$psw p1b] rbp vocm] \
-    [list [list XM1NTP {*}$nsw p1] [list XM1PTP {*}$psw p1b] rtp vcmb] \
-    [list [list XM2NTP {*}$nsw p2] [list XM2PTP {*}$psw p2b] rtp cmc] \
+    [list [list XMGNP {*}$switchn p1] [list XMGPP {*}$switchp p1b] gs outp] \
+    [list [list XM2NBP {*}$switchn p2] [list XM2PBP {*}$switchp p2b] rbp outp] \
+    [list [list XM1NBP {*}$switchn p1] [list XM1PBP {*}$switchp p1b] rbp vocm] \
+    [list [list XM1NTP {*}$switchn p1] [list XM1PTP {*}$switchp p1b] rtp vcmb] \
+    [list [list XM2NTP {*}$switchn p2] [list XM2PTP {*}$switchp p2b] rtp cmc] \
     [list [list XM1NC nfet_01v8_lvt 1.5 0.15 p1] {} {} {cmc vcmb}] \
     [list [list XM1ND nfet_01v8_lvt 0.75 0.15 p1b] {} {} {cmc cmc}]]
-block 1 N [list \
+block 1 [list \
     [list [list XMONN nfet_01v8_lvt 2 0.15 p1] [list XMOPN pfet_01v8_lvt 4 0.35 p1b] outp vocm] \
-    [list [list XMGNN {*}$nsw p1] [list XMGPN {*}$psw p1b] gs outp] \
-    [list [list XM2NBN {*}$nsw p2] [list XM2PBN {*}$psw p2b] rbp outp] \
-    [list [list XM1NBN {*}$nsw p1] [list XM1PBN {*}$psw p1b] rbp vocm] \
-    [list [list XM1NTN {*}$nsw p1] [list XM1PTN {*}$psw p1b] rtp vcmb] \
-    [list [list XM2NTN {*}$nsw p2] [list XM2PTN {*}$psw p2b] rtp cmc] \
-    [list [list XMHN {*}$nsw p1b] [list XMHP {*}$psw p1] gs vocm]]
+    [list [list XMGNN {*}$switchn p1] [list XMGPN {*}$switchp p1b] gs outp] \
+    [list [list XM2NBN {*}$switchn p2] [list XM2PBN {*}$switchp p2b] rbp outp] \
+    [list [list XM1NBN {*}$switchn p1] [list XM1PBN {*}$switchp p1b] rbp vocm] \
+    [list [list XM1NTN {*}$switchn p1] [list XM1PTN {*}$switchp p1b] rtp vcmb] \
+    [list [list XM2NTN {*}$switchn p2] [list XM2PTN {*}$switchp p2b] rtp cmc] \
+    [list [list XMHN {*}$switchn p1b] [list XMHP {*}$switchp p1] gs vocm]]
 
 # ---- Links of the blocks --------------------------------------------------
 
@@ -778,11 +784,11 @@ set clock(p1b) [expr {$upper(rtp) + 1.6}]
 set clock(p2)  [expr {$upper(rtp) + 2.4}]
 set clock(p2b) [expr {$upper(rtp) + 3.2}]
 foreach sign {-1 1} {
-    foreach {net x ys} [list p1b 19.7 [list $ptrack(p1b) $ntrack(p1b)] p1 18.9 [list $ptrack(p1) $ntrack(p1)] \
-                            p2 18.1 [list $ntrack(p2)] p2b 17.3 [list $ptrack(p2b)]] {
+    foreach {net x ys} [list p1b 19.7 [list $pgate(p1b) $ngate(p1b)] p1 18.9 [list $pgate(p1) $ngate(p1)] \
+                            p2 18.1 [list $ngate(p2)] p2b 17.3 [list $pgate(p2b)]] {
         set x [expr {$sign * $x}]
         riser $x $ys $clock($net)
-        foreach y $ys { hwire m2 $x [expr {$sign * ($tg(x0) - 1.2)}] $y }
+        foreach y $ys { hwire m2 $x [expr {$sign * ($cmfb(first) - 1.2)}] $y }
     }
 }
 foreach net {p1 p1b p2 p2b} { hwire m4 -19.9 19.9 $clock($net) 0.4 }
@@ -816,9 +822,9 @@ set vddline [expr {([ringy XMPCP1 t] + [ringy XMPLP1 b]) / 2.0}]
 hwire m2 -20.5 20.5 $vddline
 via2 -15.2 $vddline
 foreach sign {-1 1} {
-    vwire m2 [expr {$sign * 20.3}] $tg(ptop) $vddline 0.32
-    via1 [expr {$sign * 20.3}] $tg(ptop)
-    rect m1 [expr {$sign * 20.1}] [expr {$tg(ptop) - 0.15}] [expr {$sign * 20.45}] [expr {$tg(ptop) + 0.15}]
+    vwire m2 [expr {$sign * 20.3}] $cmfb(pmostop) $vddline 0.32
+    via1 [expr {$sign * 20.3}] $cmfb(pmostop)
+    rect m1 [expr {$sign * 20.1}] [expr {$cmfb(pmostop) - 0.15}] [expr {$sign * 20.45}] [expr {$cmfb(pmostop) + 0.15}]
 }
 
 # ---- CMFB capacitors ------------------------------------------------------
@@ -836,7 +842,7 @@ proc cap {name w x y {orient 0}} {
     identify $name
     set device($name) [dict create w $w x $x y $y sign [expr {$orient eq "h" ? -1 : 1}]]
 }
-# Plate extents: m3 bottom plate, m4 top plate (x range toward the strip).
+# Extents of the metal3 bottom plate or the metal4 top plate.
 proc plate {name which} {
     set w [get $name w]
     set x [get $name x]
@@ -876,9 +882,9 @@ foreach {sign side orient} {-1 P 0 1 N h} {
 # the axis and its bottom-plate strip outwards, where the restore switches
 # are. The PMOS-gate riser of each side climbs to the top track of the PMOS
 # pair, so both sides carry the same length of metal3.
-set ccy 17.15
-cap XCCP 15.5 -26.5 $ccy h
-cap XCCN 15.5 26.5 $ccy
+set couplingy 17.15
+cap XCCP 15.5 -26.5 $couplingy h
+cap XCCN 15.5 26.5 $couplingy
 foreach {sign name summing} [list -1 XCCP $inp_y 1 XCCN $inn_y] {
     set x [expr {$sign * 11.9}]
     up $x $summing m4
@@ -893,9 +899,11 @@ foreach {sign name summing} [list -1 XCCP $inp_y 1 XCCN $inn_y] {
 
 # ---- Restore switches -----------------------------------------------------
 
-set vpcm0 8.5
-hwire m4 -38.8 38.8 $vpcm0 0.4
-via3 -14.4 $vpcm0
+# Their p1 and p1b feeds come down from the switch block on metal2, which
+# may pass under the capacitors where metal3 may not.
+set vpcmline 8.5
+hwire m4 -38.8 38.8 $vpcmline 0.4
+via3 -14.4 $vpcmline
 foreach {sign set reset} {-1 XMRSP XMRDP 1 XMRSN XMRDN} {
     set x [expr {$sign * 37.6}]
     mos $set nfet_01v8 0.42 0.15 1 $x 19.0
@@ -915,16 +923,15 @@ foreach {sign set reset} {-1 XMRSP XMRDP 1 XMRSN XMRDN} {
     up [expr {$x - $sign * 1.0}] 17.7 m4
     hwire m4 [expr {$x - $sign * 1.0}] [expr {$sign * 34.9}] 17.7 0.4
     hwire m2 $out [expr {$x + $sign * 1.0}] 19.0 0.26
-    riser [expr {$x + $sign * 1.0}] 19.0 $vpcm0
+    riser [expr {$x + $sign * 1.0}] 19.0 $vpcmline
     foreach {net at y} [list p1 40.0 $p1y p1b 40.8 $p1by] {
         set xr [expr {$sign * $at}]
-        vwire m2 $xr $y $ntrack($net) 0.32
-        hwire m2 $xr [expr {$sign * 36.5}] $ntrack($net)
+        vwire m2 $xr $y $ngate($net) 0.32
+        hwire m2 $xr [expr {$sign * 36.5}] $ngate($net)
         hwire m2 $xr $x $y
         via1 $x $y h
     }
 }
-
 
 # ============================================================================
 # Decoupling capacitors
@@ -960,7 +967,7 @@ foreach sign {-1 1} {
 # Top plates from the bias bus and the CMFB lines.
 via3 -12.8 -3.0
 hwire m4 -12.8 -19.0 -3.0 0.4
-vwire m4 30.0 [expr {$vpcm0 + 0.2}] [lindex [plate XCDPM top] 3]
+vwire m4 30.0 [expr {$vpcmline + 0.2}] [lindex [plate XCDPM top] 3]
 riser -22.6 {} [list 50.1 $lower(vcmb)]
 vwire m4 -22.6 50.1 [lindex [plate XCSV top] 3]
 via3 16.0 37.5
@@ -968,8 +975,8 @@ hwire m4 16.0 19.0 37.5 0.4
 vwire m3 -13.6 [expr {$y11 - 2.3}] [expr {$topy + 0.7}]
 via3 -13.6 [expr {$topy + 0.5}]
 hwire m4 -13.6 -19.0 [expr {$topy + 0.5}] 0.4
-via3 15.2 $vbpc12
-hwire m4 15.2 19.0 $vbpc12 0.4
+via3 15.2 $vbpcgate
+hwire m4 15.2 19.0 $vbpcgate 0.4
 
 # ---- Capacitor column -----------------------------------------------------
 
@@ -1001,20 +1008,20 @@ hwire m2 [barx XMSVT 2] 45.2 $vsstop
 # Ports and output
 # ============================================================================
 
-proc port {name layer x y} {
+proc pin {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
 }
-port vss   m2 -30.0 [expr {($y1 + $y2) / 2.0}]
-port vdd   m2 0.0 $vddline
-port ibias m4 -16.0 -3.0
-port vsum  m4 30.0 -16.0
-port vocm  m4 40.0 $lower(vocm)
-port inp   m4 -16.0 $inp_y
-port inn   m4 16.0 $inn_y
-port outp  m4 -15.0 $lower(outp)
-port outn  m4 15.0 $lower(outp)
-foreach net {p1 p1b p2 p2b} { port $net m4 0.0 $clock($net) }
+pin vss   m2 -30.0 [expr {($y1 + $y2) / 2.0}]
+pin vdd   m2 0.0 $vddline
+pin ibias m4 -16.0 -3.0
+pin vsum  m4 30.0 -16.0
+pin vocm  m4 40.0 $lower(vocm)
+pin inp   m4 -16.0 $inp_y
+pin inn   m4 16.0 $inn_y
+pin outp  m4 -15.0 $lower(outp)
+pin outn  m4 15.0 $lower(outp)
+foreach net {p1 p1b p2 p2b} { pin $net m4 0.0 $clock($net) }
 
 select top cell
 writeall force
