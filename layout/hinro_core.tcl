@@ -666,10 +666,10 @@ tap 16.0 $vbpt2
 # ============================================================================
 
 # One block a side, mirrored by sign (-1 left for the P side, 1 right). Each
-# column is an NMOS switch over its PMOS partner: their bars are joined by
-# two metal2 verticals through the 2 um gap, the inner one rising on metal3
-# to the upper metal4 lines and the outer one dropping to the lower ones.
-# Gates reach metal2 tracks through metal1 stubs past the rings.
+# column is an NMOS switch over its PMOS partner, their bars joined by two
+# metal2 verticals through the 2 um gap. The inner vertical rises on metal3
+# to the upper metal4 lines and the outer one drops to the lower ones. Gates
+# reach metal2 tracks through metal1 stubs past the rings.
 
 set cmfb(first)      21.3
 set cmfb(pitch)      2.4
@@ -687,8 +687,9 @@ proc railstrip {x1 x2 y} {
     rail $x1 $x2 $y
 }
 
-# Column: NMOS name, model, width, gate; PMOS likewise or {}; inner and outer
-# nets (the outer one is a pair of nets for an NMOS alone).
+# A column takes {name model w l clock} for its NMOS and for its PMOS (or {}),
+# then the nets of the inner and outer bars. An NMOS alone takes two outer
+# nets.
 proc column {sign index nmos pmos inner outer} {
     global cmfb lower upper ngate pgate
     set x [expr {$sign * ($cmfb(first) + $index * $cmfb(pitch))}]
