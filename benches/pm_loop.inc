@@ -4,49 +4,29 @@
 * The loop is broken at the core's inputs by a series voltage source and a
 * shunt current source on each side, driven in antiphase, and the return
 * ratio is taken from both runs (Middlebrook's double injection), which is
-* exact for the capacitive impedances on both sides of the break. The gain
-* code 1111 comes from the bench, so the controller is not instantiated. The
-* deck that includes this file adds the converter load.
+* exact for the capacitive impedances on both sides of the break. The deck
+* that includes this file adds the converter load.
 
-.include pga_supply.inc
-.include held_phi2.inc
-.include core_dc.inc
+* ---- gain 1, every unit flips ----
+vflip4 flip4 0 {vdd}
+vflip3 flip3 0 {vdd}
+vflip2 flip2 0 {vdd}
+vflip1 flip1 0 {vdd}
 
-* ---- gain 1 code and quiet inputs ----
-vcode code 0 {vdd}
-rcode code code_r 1k
-vinp  ips  0 0.9
-vinn  ins  0 0.9
-rinp  ips  inp_r 1k
-rinn  ins  inn_r 1k
-
-* ---- amplifier with the loop broken at the core's inputs ----
-xclk  vdd vss phi1_r phi2_r code_r code_r code_r code_r ck p1 p1b p1d p1db p2 p2b
-+     fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1 hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
-+     hinro_clkgen
-xsamp vdd vss inp_r inn_r sump sumn outp outn vsum p1 p1b p1d p1db p2 p2b
-+     fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1 hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
-+     hinro_samp
-xcore vdd vss ibias vocm_r vsum breakn breakp outp outn p1 p1b p2 p2b hinro_core
-
-* ---- summing-node reset level at DC ----
-Lsump sump vsum 1g
-Lsumn sumn vsum 1g
-
-* ---- injection ----
-vzp breakp sump dc 0 ac 0
-vzn breakn sumn dc 0 ac 0
-izp 0 sump dc 0 ac 0
-izn 0 sumn dc 0 ac 0
+.include held_loop.inc
 
 .control
-save v(sump) v(sumn) v(breakp) v(breakn) i(vzp) i(vzn)
+save v(breakp) v(breakn) i(vzp) i(vzn) v(vocm_r)
 op
+let vocm_err_mv = 1000*((v(outp) + v(outn))/2 - v(vocm_r))
+echo "vocm_err_mv = $&vocm_err_mv"
+
 alter vzp acmag=0.5
 alter vzn acmag=0.5
 alter @vzn[acphase]=180
 ac dec 40 100k 10g
 let voltage_ratio = -(v(sump) - v(sumn)) / (v(breakp) - v(breakn))
+set voltage_run = $curplot
 alter vzp acmag=0
 alter vzn acmag=0
 alter izp acmag=0.5
@@ -54,7 +34,7 @@ alter izn acmag=0.5
 alter @izn[acphase]=180
 ac dec 40 100k 10g
 let current_ratio = -(0.5 + i(vzp)) / i(vzp)
-let tv = ac1.voltage_ratio
+let tv = {$voltage_run}.voltage_ratio
 let loop = (tv * current_ratio - 1) / (tv + current_ratio + 2)
 let magnitude = abs(loop)
 let phase = cph(loop) * 180 / pi

@@ -1,0 +1,176 @@
+* ----------------------------------------------------------------------------
+* held_loop.inc - amplifier held in phi2 at its clocked levels
+* ----------------------------------------------------------------------------
+* The deck sets the gain code on the sources vflip4 to vflip1 (u0b, u3, u2,
+* u1 flip when high), so the controller is not instantiated. It also adds the
+* converter load and runs its own analyses after the .control block below.
+
+.include pga_supply.inc
+
+* ---- leaf cells ----
+* A configuration that does not list these leaves, such as the core's own,
+* gets them from here. Where they are listed, the sign-off drops these copies
+* and supplies its own.
+.include ../spice/hinro_clkgen.spice
+.include ../spice/hinro_samp.spice
+
+* ---- clocks, starting in phi1 ----
+* phi1 is high from 0 to 47 ns and phi2 from 50 to 97 ns of every period, at
+* their 50 % points. The run starts in phi1, so its operating point has every
+* node at its reset level and the servo's vcmb near its clocked level, and the
+* levels settle in a few periods instead of a dozen.
+vphi1   phi1  0   pulse({vdd} 0 46.9n 0.2n 0.2n 52.8n 100n)
+rphi1   phi1  phi1_r 100
+vphi2   phi2  0   pulse(0 {vdd} 49.9n 0.2n 0.2n 46.8n 100n)
+rphi2   phi2  phi2_r 100
+vphi2b  phi2b 0   pulse({vdd} 0 49.9n 0.2n 0.2n 46.8n 100n)
+rphi2b  phi2b phi2b_r 100
+
+* ---- gain code and quiet inputs ----
+rflip4  flip4 flip4_r 1k
+rflip3  flip3 flip3_r 1k
+rflip2  flip2 flip2_r 1k
+rflip1  flip1 flip1_r 1k
+vinp    ips   0 0.9
+vinn    ins   0 0.9
+rinp    ips   inp_r 1k
+rinn    ins   inn_r 1k
+
+* ---- amplifier with series points at the core's inputs ----
+xclk  vdd vss phi1_r phi2_r flip4_r flip3_r flip2_r flip1_r ck p1 p1b p1d p1db p2 p2b
++     fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1 hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
++     hinro_clkgen
+xsamp vdd vss inp_r inn_r sump sumn outp outn vsum p1 p1b p1d p1db p2 p2b
++     fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1 hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
++     hinro_samp
+xcore vdd vss ibias vocm_r vsum breakn breakp outp outn p1 p1b p2 p2b hinro_core
+
+* ---- injection at the core's inputs ----
+* The series sources carry a flat PWL so that a deck can turn it into a ramp.
+vzp breakp sump dc 0 ac 0 pwl(0 0 2u 0 62u 0)
+vzn breakn sumn dc 0 ac 0 pwl(0 0 2u 0 62u 0)
+izp 0 sump dc 0 ac 0
+izn 0 sumn dc 0 ac 0
+
+* ============================================================================
+* DC paths of the nodes that float in a held phi2
+* ============================================================================
+
+* Each path is 1 GH in series with a fixed source set to the node's level.
+* The series resistors are 1 TOhm until the sources hold the levels of the
+* phase-1 operating point, where no node floats, and 1 Ohm from then on, so
+* the paths carry no current in the clocked run. A clocked run with the paths
+* left open stopped on its first step.
+
+* ---- summing nodes, which are also the core's inputs ----
+Lsump   sump      dc_sump   1g
+Rsump   dc_sump   fix_sump  1e12
+Vsump   fix_sump  0         0
+Lsumn   sumn      dc_sumn   1g
+Rsumn   dc_sumn   fix_sumn  1e12
+Vsumn   fix_sumn  0         0
+
+* ---- PMOS-pair gates ----
+Lgatep  xcore.xota.pgp  dc_gatep  1g
+Rgatep  dc_gatep        fix_gatep 1e12
+Vgatep  fix_gatep       0         0
+Lgaten  xcore.xota.pgn  dc_gaten  1g
+Rgaten  dc_gaten        fix_gaten 1e12
+Vgaten  fix_gaten       0         0
+
+* ---- CMFB control ----
+* One path across each sense capacitor holds its voltage, so the CM loop
+* stays closed at DC. A path from cmc to a fixed level would open it.
+Lsensep outp      dc_sensep  1g
+Rsensep dc_sensep fix_sensep 1e12
+Vsensep fix_sensep xcore.cmc 0
+Lsensen outn      dc_sensen  1g
+Rsensen dc_sensen fix_sensen 1e12
+Vsensen fix_sensen xcore.cmc 0
+
+* ---- bottom plates of the hold units ----
+* A unit that does not flip has its bottom plates joined to their twins in
+* phi2, and the pair floats. One path on the P side holds the pair. The path
+* of a unit that flips stays open, because it would pin the output.
+Lhold4  xsamp.bottom_p0b dc_hold4  1g
+Rhold4  dc_hold4         fix_hold4 1e12
+Vhold4  fix_hold4        0         0
+Lhold3  xsamp.bottom_p3  dc_hold3  1g
+Rhold3  dc_hold3         fix_hold3 1e12
+Vhold3  fix_hold3        0         0
+Lhold2  xsamp.bottom_p2  dc_hold2  1g
+Rhold2  dc_hold2         fix_hold2 1e12
+Vhold2  fix_hold2        0         0
+Lhold1  xsamp.bottom_p1  dc_hold1  1g
+Rhold1  dc_hold1         fix_hold1 1e12
+Vhold1  fix_hold1        0         0
+
+* ============================================================================
+* Clocked run and held phi2
+* ============================================================================
+
+* ---- levels at the phase-1 operating point ----
+.control
+save v(sump) v(sumn) v(xcore.xota.pgp) v(xcore.xota.pgn) v(outp) v(outn) v(xcore.cmc)
+save v(xsamp.bottom_p0b) v(xsamp.bottom_p3) v(xsamp.bottom_p2) v(xsamp.bottom_p1)
+op
+let half_supply = @vsupply[dc]/2
+let holds4 = @vflip4[dc] lt half_supply
+let holds3 = @vflip3[dc] lt half_supply
+let holds2 = @vflip2[dc] lt half_supply
+let holds1 = @vflip1[dc] lt half_supply
+echo "held units (u0b u3 u2 u1): $&holds4 $&holds3 $&holds2 $&holds1"
+alter vsump dc = v(sump)
+alter vsumn dc = v(sumn)
+alter vgatep dc = v(xcore.xota.pgp)
+alter vgaten dc = v(xcore.xota.pgn)
+alter vsensep dc = v(outp) - v(xcore.cmc)
+alter vsensen dc = v(outn) - v(xcore.cmc)
+alter vhold4 dc = v(xsamp.bottom_p0b)
+alter vhold3 dc = v(xsamp.bottom_p3)
+alter vhold2 dc = v(xsamp.bottom_p2)
+alter vhold1 dc = v(xsamp.bottom_p1)
+alter rsump = 1
+alter rsumn = 1
+alter rgatep = 1
+alter rgaten = 1
+alter rsensep = 1
+alter rsensen = 1
+if holds4
+  alter rhold4 = 1
+end
+if holds3
+  alter rhold3 = 1
+end
+if holds2
+  alter rhold2 = 1
+end
+if holds1
+  alter rhold1 = 1
+end
+
+* ---- clocked run, levels 40 ns into the last phi2 ----
+* Six periods bring every level to within 30 uV of its steady value.
+tran 0.2n 590n
+let last = length(time) - 1
+let clocked_cm = (v(outp)[last] + v(outn)[last])/2
+echo "clocked output CM 40 ns into phi2: $&clocked_cm V"
+alter vsump dc = v(sump)[last]
+alter vsumn dc = v(sumn)[last]
+alter vgatep dc = v(xcore.xota.pgp)[last]
+alter vgaten dc = v(xcore.xota.pgn)[last]
+alter vsensep dc = v(outp)[last] - v(xcore.cmc)[last]
+alter vsensen dc = v(outn)[last] - v(xcore.cmc)[last]
+alter vhold4 dc = v(xsamp.bottom_p0b)[last]
+alter vhold3 dc = v(xsamp.bottom_p3)[last]
+alter vhold2 dc = v(xsamp.bottom_p2)[last]
+alter vhold1 dc = v(xsamp.bottom_p1)[last]
+
+* ---- clocks held in phi2 ----
+* A 1 s period keeps the held pulses from placing breakpoints in a later
+* transient.
+let supply = @vsupply[dc]
+alter @vphi1[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vphi2[pulse] = [ $&supply $&supply 0 1n 1n 1 2 ]
+alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1 2 ]
+.endc
