@@ -1,53 +1,78 @@
-hinro_core common-mode loop gain in a held amplification phase
+hinro pm_cmfb: common-mode loop gain at gain 4, held in phi2
 * ----------------------------------------------------------------------------
 * pm_cmfb.sp - CMFB loop gain, phase margin and crossover
 * ----------------------------------------------------------------------------
+* The CM loop is broken by double injection at the plates of the sense and
+* refresh capacitors that face cmc, because the core has no series point in
+* that loop. A series source beside a capacitor C equals a current source of
+* s C times its voltage across that capacitor, so the voltage injection is
+* made by such current sources and the injected voltage is recovered from
+* replicas of the two capacitors. The refresh capacitors are broken at rtp,
+* one switch away from cmc, which misplaces only that switch's few femtofarads
+* against 50 fF.
 
-.include pga_supply.inc
-.include held_phi2.inc
 .include converter_load.inc
-.include core_dc.inc
 
-xcore vdd vss ibias vocm_r vsum inp inn outp outn phi1_r phi1b_r phi2_r phi2b_r hinro_core
+* ---- gain 4, u0a and u0b flip ----
+* The CM load is least at gain 4, where the CM loop crosses over highest and
+* keeps the least margin.
+vflip4 flip4 0 {vdd}
+vflip3 flip3 0 0
+vflip2 flip2 0 0
+vflip1 flip1 0 0
 
-* ---- Summing-node reset level at DC ----------------------------------------
+.include held_loop.inc
 
-Lsump    inp    vsum   1g
-Lsumn    inn    vsum   1g
+* ---- capacitor replicas ----
+vsenserep    sense_rep   0 dc 0 ac 1
+XCsenserep   sense_rep   0 sky130_fd_pr__cap_mim_m3_1 w=11.05 l=11.05
+vrefreshrep  refresh_rep 0 dc 0 ac 1
+XCrefreshrep refresh_rep 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* Summing nodes held at AC ground, as by the input sources of the gain bench
-Ccoupp   inp    0      1u
-Ccoupn   inn    0      1u
-
-* ---- Feedback network estimate ---------------------------------------------
-
-Cfbp     outp   0      200f   $ feedback network estimate
-Cfbn     outn   0      200f   $ feedback network estimate
-
-* ---- Loop break at cmc ------------------------------------------------------
-
-* The loop is broken at the gates on cmc in two AC runs. The forward run
-* forces cmc through Cforce and reads the output CM; the return run forces
-* the output CM through Cforcep and Cforcen and reads cmc, which keeps the
-* load-device gates as the return path's load. The 1 F capacitors are
-* switched between the runs and carry no DC.
-Vforce   force  0      dc 0 ac 1
-Cforce   xcore.cmc force  1
-Cforcep  outp   force  1e-18
-Cforcen  outn   force  1e-18
-
-* ---- Analyses ---------------------------------------------------------------
+* ---- injection ----
+isensep   outp            xcore.cmc       dc 0 ac 0
+isensen   outn            xcore.cmc       dc 0 ac 0
+irefreshp xcore.xcmfb.rbp xcore.xcmfb.rtp dc 0 ac 0
+irefreshn xcore.xcmfb.rbn xcore.xcmfb.rtn dc 0 ac 0
+ishunt    0               xcore.cmc       dc 0 ac 0
 
 .control
-save v(outp) v(outn) v(xcore.cmc)
+save v(vocm_r) v(xcore.xcmfb.rtp) v(xcore.xcmfb.rbp) v(xcore.xcmfb.rtn) v(xcore.xcmfb.rbn)
+save i(vsenserep) i(vrefreshrep)
 op
+let vocm_err_mv = 1000*((v(outp) + v(outn))/2 - v(vocm_r))
+echo "vocm_err_mv = $&vocm_err_mv"
+
+* ---- refresh against sense capacitance ----
+ac lin 1 1meg 1meg
+let refresh_ratio = real(i(vrefreshrep)/i(vsenserep))
+echo "refresh to sense capacitance: $&refresh_ratio"
+
+* ---- voltage injection, 1 uA across each sense capacitor ----
+alter isensep acmag = 1u
+alter isensen acmag = 1u
+alter irefreshp acmag = 1u*refresh_ratio
+alter irefreshn acmag = 1u*refresh_ratio
 ac dec 40 10k 10g
-let forward = (v(outp) + v(outn))/2
-alter cforce = 1e-18
-alter cforcep = 1
-alter cforcen = 1
+let injected = -1u/i(vsenserep)
+let tv = -(v(xcore.cmc) - injected)/v(xcore.cmc)
+set voltage_run = $curplot
+
+* ---- current injection into cmc ----
+alter isensep acmag = 0
+alter isensen acmag = 0
+alter irefreshp acmag = 0
+alter irefreshn acmag = 0
+alter ishunt acmag = 1u
 ac dec 40 10k 10g
-let loop = -ac1.forward * v(xcore.cmc)
+let to_sense = -i(vsenserep)*(2*v(xcore.cmc) - v(outp) - v(outn))
+let to_refresh = -i(vrefreshrep)*(v(xcore.xcmfb.rtp) - v(xcore.xcmfb.rbp) + v(xcore.xcmfb.rtn) - v(xcore.xcmfb.rbn))
+let to_source = to_sense + to_refresh
+let ti = to_source/(1u - to_source)
+
+* ---- return ratio and crossover ----
+let tv = {$voltage_run}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
 let magnitude = abs(loop)
 let phase = cph(loop)*180/pi
 let count = length(magnitude)
@@ -64,10 +89,17 @@ while k < count
   end
   let k = k + 1
 end
-let dc_loop_db = db(magnitude[0])
-echo "CM loop gain at 10 kHz: $&dc_loop_db dB"
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
+let low_db = db(magnitude[0])
+let low_phase = phase[0]
+let loop_db = db(magnitude)
+wrdata loop.txt loop_db phase
+echo "CM loop gain at 10 kHz: $&low_db dB, $&low_phase deg"
+if found = 1
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_mhz = $&ugf_mhz"
+else
+  echo "CM loop gain never crosses unity below 10 GHz"
+end
 .endc
 
 .end
