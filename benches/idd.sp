@@ -2,8 +2,8 @@ hinro idd: mean supply current clocked at 10 MS/s
 * ----------------------------------------------------------------------------
 * idd.sp - supply current while clocked
 * ----------------------------------------------------------------------------
-* Gain 4 with +-FS samples alternating, the worst load on the OTA. The mean is
-* taken over periods 3 to 12, after the references have settled.
+* Gain 4 with +-FS samples alternating, the worst load on the OTA. The means
+* are taken over periods 3 to 12, after the references have settled.
 
 .include pga_supply.inc
 .include pga_clocks.inc
@@ -24,7 +24,13 @@ rg0  g0s  g0_r   1k
 rrst rsts rstn_r 1k
 
 .tran 0.2n 1302n
-.save i(vsupply)
+.save i(vsupply) i(vcm)
 .meas tran isupply avg i(vsupply) from=301n to=1301n
 .meas tran idd_ma param='-isupply*1e3'
+
+* ---- vocm pin current ----
+* Positive into the pin. ngspice counts i(vcm) into the reference's positive
+* terminal, so the current into the pin is its negative.
+.meas tran qvocm integ i(vcm) from=301n to=1301n
+.meas tran ivocm_ua param='-qvocm/1000n*1e6'
 .end
