@@ -3,7 +3,7 @@
 # settle.py - gain-4 step settling and OTA saturation margin
 # ----------------------------------------------------------------------------
 # One transient steps the output from -FS to +FS at each input CM, the +FS
-# amplification phase held for 400 ns to give its final value. The OTA's
+# amplification phase held for 250 ns to give its final value. The OTA's
 # devices are found by their nets in the simulated netlist, so the same bench
 # serves the schematic and the extracted core.
 
@@ -29,7 +29,9 @@ FIRST_RISE = 1e-9
 EDGE = 0.2e-9
 WARM_UP = 6             # periods at -FS: reset releases and gain 4 is adopted on the fifth edge
 STEP_OUT = 0.8          # V differential at the converter, -FS to +FS
-HOLD = 400e-9
+HOLD = 250e-9           # final value within 1e-5 % of the step of a longer hold
+VOCM = 0.9              # V, the bench's output CM reference
+CM_READ = 40e-9         # into the judged amplification phase
 JUDGED_FROM = 3         # saturation read from this period on
 INPUT_CHANGE = 60e-9    # into the period before, while phi2 holds the bottom plates
 
@@ -163,9 +165,12 @@ def run(vdd, devices, folder):
         raise WaveformError(f"{len(starts)} amplification phases, expected {len(periods)}")
 
     errors, lows = [], []
-    for start, (_, width, _, _, judged) in zip(starts, periods):
+    for start, (_, width, cm, _, judged) in zip(starts, periods):
         if not judged:
             continue
+        output_cm = settling.common_mode(time, waves["outp"], waves["outn"], start + CM_READ)
+        print(f"output CM {output_cm:.5f} V, {(output_cm - VOCM) * 1e3:+.2f} mV from vocm, at input CM {cm:.2f} V,"
+              f" {CM_READ * 1e9:.0f} ns into phi2 at {(start + CM_READ) * 1e9:.1f} ns")
         initial = value_at(time, out, start - 1e-9)
         final = value_at(time, out, start + width - 1e-9)
         if abs(final - initial) < 0.9 * STEP_OUT:

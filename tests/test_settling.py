@@ -86,6 +86,34 @@ def test_no_step_fails():
         settling.settling_error_pct(time, out, 50e-9, 0.4, 0.4)
 
 
+# ---- output common mode -----------------------------------------------------
+
+def test_common_mode_known_answer():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    differential = 0.4 * np.sin(2 * np.pi * 20e6 * time)
+    positive, negative = 0.903 + differential / 2, 0.903 - differential / 2
+    assert settling.common_mode(time, positive, negative, 37.3e-9) == pytest.approx(0.903, abs=1e-9)
+
+
+def test_common_mode_is_the_mean_not_the_sum_or_difference():
+    time = np.array([0.0, 1e-9])
+    positive, negative = np.array([1.0, 1.0]), np.array([0.7, 0.7])
+    assert settling.common_mode(time, positive, negative, 0.5e-9) == pytest.approx(0.85)
+    assert settling.common_mode(time, negative, positive, 0.5e-9) == pytest.approx(0.85)
+
+
+def test_common_mode_outside_run_fails():
+    time = np.array([0.0, 1e-9])
+    with pytest.raises(WaveformError):
+        settling.common_mode(time, np.ones(2), np.ones(2), 2e-9)
+
+
+def test_common_mode_not_a_number_fails():
+    time = np.array([0.0, 1e-9])
+    with pytest.raises(WaveformError):
+        settling.common_mode(time, np.array([0.9, np.nan]), np.ones(2), 0.9e-9)
+
+
 # ---- worst of several, both orders ------------------------------------------
 
 @pytest.mark.parametrize("values", [[0.02, 0.3, 0.1], [0.3, 0.1, 0.02], [0.1, 0.02, 0.3]])

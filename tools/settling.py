@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from waveform import WaveformError, crossings, window
+from waveform import WaveformError, crossings, value_at, window
 
 WINDOW = (40e-9, 47e-9)
 
@@ -28,6 +28,14 @@ def settling_error_pct(time, value, t_phase, final, initial, span=WINDOW):
         raise WaveformError(f"step of {step:.3g} V is too small to judge settling")
     _, v = window(time, value, t_phase + span[0], t_phase + span[1])
     return float(np.max(np.abs(v - final)) / abs(step) * 100)
+
+
+def common_mode(time, positive, negative, when):
+    """(positive + negative) / 2 at one instant."""
+    level = (value_at(time, positive, when) + value_at(time, negative, when)) / 2
+    if not np.isfinite(level):
+        raise WaveformError(f"the common mode at {when:.4g} s is not a number")
+    return level
 
 
 def worst(values, larger_is_worse=True):
