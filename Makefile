@@ -4,6 +4,7 @@
 
 PYTHON ?= python3
 BUILD  := build
+RECORDS_OUT ?= $(BUILD)/records
 BENCHES := logic func gain settle dcgain pm_diff pm_cmfb idd startup
 
 .PHONY: all rtl logic gmid records test check bench signoff clean
@@ -32,7 +33,7 @@ gmid:
 # ---- Recorded runs outside CI -----------------------------------------------
 
 records: rtl
-	$(PYTHON) tools/records.py
+	$(PYTHON) tools/records.py --out $(RECORDS_OUT)
 
 # ---- Checks -----------------------------------------------------------------
 

@@ -3,6 +3,7 @@
 # records.py - recorded runs outside CI, written to doc
 # ----------------------------------------------------------------------------
 
+import argparse
 import re
 import subprocess
 import sys
@@ -20,48 +21,143 @@ RUNS = [
     ("cm_kick", "ff_000C_1v89", None,
      "A 20 mV common-mode kick on the outputs in phase 1 at the fast, cold corner (DR-5)."),
 ]
-LINE = re.compile(r"^(\w+) (\S+)(?: (\w+=\S+))?: (.*)$")
+
+CROSSINGS = [
+    ("ff_085C_1v71", "Fast devices, hot, low supply, low passives."),
+    ("ss_000C_1v71_rclow", "Slow devices, cold, low supply, low passives."),
+    ("ff_000C_1v89_rchigh", "Fast devices, cold, high supply, high passives."),
+]
+CROSSING_BENCHES = [
+    ("core", "dcgain"),
+    ("core", "pm_cmfb"),
+    ("loop", "pm_diff"),
+    ("sampling network and clocks", "gain"),
+    ("whole amplifier", "func"),
+]
+
+RESULT = re.compile(r"^(\w+) (\S+)(?: (\w+=\S+))?: (.*)$")
+FIGURE = re.compile(r"^(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+ROW = re.compile(r"^row (\w+), (.*?)(?: at \S+)?$")
 
 
-def run(bench, corner, at):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+# ---- signoff output -----------------------------------------------------------
+
+def parse(text, bench):
+    """Figures, row verdicts and failures that `signoff sim` printed for one bench.
+
+    Returns (runs, rows, failures): runs is [(condition, {name: value})], rows
+    is [(row, verdict)], failures is [(condition, message)].
+    """
+    runs, rows, failures = [], [], []
+    for line in text.splitlines():
+        result = RESULT.match(line)
+        if result and result[1] == bench:
+            items = result[4].split(", ")
+            figures = [FIGURE.match(item) for item in items]
+            if all(figures):
+                runs.append((result[3] or "", {match[1]: match[2] for match in figures}))
+            else:
+                failures.append((result[3] or "", result[4]))
+            continue
+        row = ROW.match(line)
+        if row:
+            rows.append((row[1], row[2]))
+    if not runs and not failures:
+        raise ValueError(f"no result of the bench {bench} in the output")
+    return runs, rows, failures
+
+
+def run(bench, corner, at, out):
+    """The command as typed and what it printed."""
+    folder = Path(out) / f"{bench}_{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(folder)]
     if at:
         command += ["--at", at]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
-    if done.returncode != 0:
-        raise RuntimeError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
-    rows = []
-    for line in done.stdout.splitlines():
-        match = LINE.match(line)
-        if match and match[1] == bench:
-            figures = dict(pair.split("=") for pair in match[4].split(", "))
-            rows.append((match[3] or "", figures))
-    if not rows:
-        raise RuntimeError(f"{' '.join(command)} printed no figures:\n{done.stdout}")
-    return " ".join(command), rows
+    return " ".join(command), done.stdout + done.stderr
 
 
-def table(rows):
-    names = list(rows[0][1])
-    head = ["condition"] * bool(rows[0][0]) + names
+def results(bench, corner, at, out):
+    """The command and its parsed output; output with no result of the bench is a failure."""
+    command, output = run(bench, corner, at, out)
+    try:
+        return command, parse(output, bench)
+    except ValueError as problem:
+        return command, ([], [], [("", f"{problem}: {output.strip()[:300]}")])
+
+
+# ---- reStructuredText ---------------------------------------------------------
+
+def list_table(head, body):
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [head] + [[condition] * bool(condition) + [figures[name] for name in names] for condition, figures in rows]:
+    for cells in [head] + body:
         lines.append("   * - " + cells[0])
         lines += [f"     - {cell}" for cell in cells[1:]]
     return lines
 
 
-def main():
+def figure_table(runs):
+    names = list(runs[0][1])
+    conditioned = bool(runs[0][0])
+    head = ["condition"] * conditioned + names
+    body = [[condition] * conditioned + [figures.get(name, "") for name in names] for condition, figures in runs]
+    return list_table(head, body)
+
+
+def section(title, character):
+    return [title, character * len(title), ""]
+
+
+# ---- main ---------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the recorded benches and write doc/records.rst.")
+    parser.add_argument("--out", default=str(ROOT / "build" / "records"), help="folder for the runs")
+    args = parser.parse_args(argv)
+    failed = []
+
     text = ["=================", "Hinro run records", "=================", "",
             "This file is written by tools/records.py (``make records``), which runs each",
             "bench below through the sign-off's simulation of the schematic. The runs take",
-            "too long or are too narrow for CI, so their results are kept here.", ""]
+            "too long or are too narrow for CI, so their results are kept here. Every",
+            "figure is from the schematic.", ""]
+
     for number, (bench, corner, at, about) in enumerate(RUNS, 1):
-        command, rows = run(bench, corner, at)
-        title = f"{number}. {bench} at {corner}"
-        text += [title, "=" * len(title), "", about, "The run was ``" + command + "``.", "", *table(rows), ""]
+        command, (runs, _, failures) = results(bench, corner, at, args.out)
+        text += section(f"{number}. {bench} at {corner}", "=")
+        text += [about, "The run was ``" + command + "``.", ""]
+        if runs:
+            text += figure_table(runs) + [""]
+        for condition, message in failures:
+            text += [f"The run {condition or 'itself'} failed: {message}", ""]
+            failed.append(command)
+
+    number = len(RUNS) + 1
+    text += section(f"{number}. Crossings", "=")
+    text += ["Each block's shortest bench is run once at each crossing of the",
+             "specification's ranges that the four sign-off corners leave out. Each table",
+             "gives the figures and what the sign-off found against the locked rows. A run",
+             "that failed is listed with its message.", ""]
+    for index, (corner, about) in enumerate(CROSSINGS, 1):
+        text += section(f"{number}.{index} {corner}", "-")
+        text += [about + " The runs were:", ""]
+        body = []
+        for block, bench in CROSSING_BENCHES:
+            command, (runs, rows, failures) = results(bench, corner, None, args.out)
+            text.append(f"- ``{command}``")
+            figures = ", ".join(f"{name} {value}" for name, value in runs[0][1].items()) if runs else ""
+            problems = "; ".join(f"failed: {message}" for _, message in failures)
+            verdicts = "; ".join(f"{row} {verdict}" for row, verdict in rows) or "no locked row"
+            body.append([block, bench, figures or problems, verdicts])
+            if failures:
+                failed.append(command)
+        text += [""] + list_table(["Block", "Bench", "Figures", "Locked rows"], body) + [""]
+
     TARGET.write_text("\n".join(text))
-    return 0
+    for command in failed:
+        print(f"records.py: failed: {command}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

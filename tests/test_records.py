@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# test_records.py - reading sign-off output into run records
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "tools"))
+
+import records  # noqa: E402
+
+CASES = HERE / "cases"
+
+
+def parse(name, bench):
+    return records.parse((CASES / name).read_text(), bench)
+
+
+# ---- figures and verdicts ---------------------------------------------------
+
+def test_met_run_known_figures():
+    runs, rows, failures = parse("records_met.txt", "dcgain")
+    assert runs == [("", {"vocm_err_mv": "-1.5949", "a0_db": "68.557", "a_swing_db": "6.6978e+01"})]
+    assert rows == [("dc_gain", "met on the schematic: 68.5574 dB (at least 60)")]
+    assert failures == []
+
+
+def test_missed_row_is_kept():
+    runs, rows, failures = parse("records_missed.txt", "dcgain")
+    assert runs[0][1]["a0_db"] == "55.2"
+    assert rows == [("dc_gain", "missed: 55.2 dB (at least 60)")]
+    assert failures == []
+
+
+def test_swept_conditions_in_order():
+    runs, _, _ = parse("records_swept.txt", "pm_sweep")
+    assert [condition for condition, _ in runs] == ["rswitch=0.01", "rswitch=1000.0"]
+    assert [figures["pm_deg"] for _, figures in runs] == ["77.867", "90.015"]
+
+
+def test_other_bench_is_not_read():
+    with pytest.raises(ValueError):
+        parse("records_met.txt", "pm_cmfb")
+
+
+# ---- failures ---------------------------------------------------------------
+
+def test_failed_run_is_a_failure_not_a_figure():
+    runs, rows, failures = parse("records_failed.txt", "pm_cmfb")
+    assert runs == []
+    assert len(failures) == 1 and "Timestep too small" in failures[0][1]
+    assert rows[0][0] == "pm_cmfb" and rows[0][1].startswith("not measured")
+
+
+def test_garbled_output_fails():
+    with pytest.raises(ValueError):
+        parse("records_garbled.txt", "dcgain")
+
+
+def test_empty_output_fails():
+    with pytest.raises(ValueError):
+        records.parse("", "dcgain")
+
+
+# ---- tables -------------------------------------------------------------------
+
+def test_table_keeps_every_figure():
+    runs, _, _ = parse("records_swept.txt", "pm_sweep")
+    lines = records.figure_table(runs)
+    assert "   * - condition" in lines
+    assert "     - 348.44" in lines
