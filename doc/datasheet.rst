@@ -212,8 +212,9 @@ mode settles about 34 mV below vocm, against 3 mV at tt_025C_1v80.
 
 The step response and the loop gain at tt_025C_1v80 are plotted in
 doc/plots/settle.png and doc/plots/loop.png (``python3 tools/plots.py`` after
-the sign-off run). The phase margin against the converter switch resistance
-and the phase-1 common-mode kick are recorded in doc/records.rst.
+the sign-off run). The phase margin against the converter switch resistance,
+the phase-1 common-mode kick and each block's shortest bench at three
+crossings of the specification's ranges are recorded in doc/records.rst.
 
 Noise, SFDR and the model's agreement with the transistors are not measured,
 because the model is not built yet. Noise of the clocked circuit will be an
@@ -324,8 +325,9 @@ cap_mim_m3_1 per side.
      - What it runs
    * - settle
      - one transient, -FS then +FS at gain 4 for input CM 0.85, 0.90 and
-       0.95 V, each +FS phase held 400 ns for its final value; the OTA's
-       devices are found by their nets in the simulated netlist
+       0.95 V, each +FS phase held 250 ns for its final value; the OTA's
+       devices are found by their nets in the simulated netlist, and the
+       output CM 40 ns into each judged phi2 is logged
    * - gain
      - +-0.1 V at gain 4, read as phi2 begins to fall
    * - func
@@ -333,18 +335,32 @@ cap_mim_m3_1 per side.
        a period, input CM 0.85 and 0.95 V, a 1.25 FS sample and the one after
        it, each output against the gain the latency rule predicts
    * - dcgain
-     - the core open loop in a held phi2, .ac at 1 kHz and a slow ramp for
-       the gain against swing
+     - the core's gain at its own pins in the gain-1 loop held in phi2, .ac at
+       1 kHz for a0 and a slow ramp of the output for the gain against swing
    * - pm_diff
-     - loop gain at gain 1 by double injection at the core's inputs
+     - loop gain at gain 1 held in phi2, by double injection at the core's
+       inputs
    * - pm_cmfb
-     - CM loop gain broken at cmc in two runs
+     - CM loop gain at gain 4 held in phi2, by double injection at the plates
+       of the sense and refresh capacitors that face cmc
    * - idd
-     - mean supply current over 10 periods at 10 MS/s
+     - mean supply current and mean current into the vocm pin over 10
+       periods at 10 MS/s
    * - startup
-     - supply, references, inputs and clocks ramping together over 2 us
+     - supply, references, inputs and clocks ramping together over 2 us, the
+       10th sample against the 15th
    * - logic
      - Icarus testbench of the controller against a reference model
+
+The benches held in phi2 (dcgain, pm_diff and pm_cmfb) include the sampling
+network and the clock generator, and take the DC levels of the nodes that
+float there from six clocked periods at the same corner, read 40 ns into the
+last phi2. Those nodes are the summing nodes, the PMOS-pair gates and, at
+gains other than 1, the joined bottom plates of the hold units. Each is given
+its level through 1 GH from a fixed source. The CMFB control gets its DC from
+1 GH in series with a fixed source equal to each sense capacitor's voltage,
+so the CM loop stays closed at DC. Each of these benches prints vocm_err_mv,
+the output CM of the held operating point less vocm.
 
 The output is read while the converter switch is still closed, because the
 charge that switch injects as it opens belongs to the converter's own

@@ -7,7 +7,8 @@ Hinro design review findings
 
 The architecture of the amplifier was reviewed before design. Each finding is
 listed below with the case that failed, its severity, the fix taken into the
-architecture and the test or run that covers it. The status column gives what the sign-off run
+architecture and the test or run that covers it. The R findings come from the
+later review of the first whole circuit. The status column gives what the sign-off run
 of this revision showed on the schematic (datasheet section 4) and what
 doc/records.rst holds.
 
@@ -53,12 +54,12 @@ doc/records.rst holds.
        pinned CMFB control node rails the outputs, a plain DC sweep drops
        gm10.
      - major
-     - 1 GH inductors to the reset levels, the CMFB's DC through an inductor
-       and a (vocm - vcmb) source across each sense capacitor, gain against
-       swing from a held-phi2 ramp.
+     - 1 GH inductors to the levels of a short clocked run, the CMFB's DC
+       through an inductor and a source equal to each sense capacitor's
+       voltage, gain against swing from a held-phi2 ramp.
      - dcgain prints a0_db from .ac, a_swing_db from the ramp and
-       vocm_err_mv.
-     - covered: a0_db, a_swing_db and vocm_err_mv (-7.2 to +5.8) printed
+       vocm_err_mv; pm_diff and pm_cmfb print vocm_err_mv.
+     - covered: a0_db, a_swing_db and vocm_err_mv printed
    * - DR-5
      - ff_000C_1v89, phi1: outputs only shorted together leave the CM loop
        with 8 to 29 deg.
@@ -122,4 +123,24 @@ doc/records.rst holds.
      - minor
      - err_pct is the largest error from 40 ns into phi2 to its end.
      - pytest ``test_ringing_crossing_at_40ns_is_caught``.
+     - covered
+   * - R-4
+     - dcgain, pm_cmfb and pm_diff set the floating nodes' DC through a
+       controlled source between the CMFB and the OTA outputs, so the output
+       CM of their operating point sits near vocm, not where the circuit puts
+       it.
+     - minor
+     - The levels come from six clocked periods at the same corner and are
+       given through 1 GH from fixed sources. No controlled source stands
+       between blocks.
+     - dcgain, pm_diff and pm_cmfb, each printing vocm_err_mv.
+     - covered
+   * - R-5
+     - pm_cmfb loads the outputs with 200 fF to ground and AC-grounds the
+       summing nodes, so the switched network is not in the loop.
+     - minor
+     - pm_cmfb holds the sampling network and clock generator in phi2 at gain
+       4 and breaks the loop by double injection at the cmc plates of the
+       sense and refresh capacitors.
+     - pm_cmfb at every corner.
      - covered

@@ -142,3 +142,28 @@ waited on it and leave them unknown. The testbench assigns it with a
 nonblocking assignment. A first version also started ck 53 ns late, so the
 near-edge cases were far from any edge. The clock now starts low for one
 whole period.
+
+1.17 Held benches far from their clocked levels
+-----------------------------------------------
+
+The first clocked run of the held benches started with both clocks low, so
+its operating point left the summing nodes, the PMOS gates and cmc floating.
+The output CM was 5.3 mV from its steady value after five periods and took a
+dozen to settle, and pm_diff printed a vocm_err_mv of 5.2 against 1.6 at
+tt_025C_1v80. The run now starts in phi1, where every node is at its reset
+level, and every level is within 30 uV of its steady value after six periods.
+
+1.18 Clocked run stopped on its first step
+------------------------------------------
+
+With the DC paths left open through 1 TOhm during the clocked run, the run at
+gain 4 stopped with "Timestep too small" on the node between an inductor and
+its resistor. The sources now take the levels of the phase-1 operating point,
+where no node floats, and the paths are closed through 1 Ohm before the run.
+
+1.19 Held clocks slowing the ramp
+---------------------------------
+
+Clock pulses held at one level still place breakpoints every period, so the
+60 us ramp of dcgain took ten times the steps it needed and the bench took
+64 s. The held pulses now have a period of 1 s, and the bench takes 18 s.
