@@ -57,35 +57,37 @@ izn 0 sumn dc 0 ac 0
 * ============================================================================
 
 * Each path is 1 GH in series with a fixed source set to the node's level.
-* The series resistors are 1 TOhm until the sources hold the levels of the
-* phase-1 operating point, where no node floats, and 1 Ohm from then on, so
-* the paths carry no current in the clocked run. A clocked run with the paths
-* left open stopped on its first step.
+* For the phase-1 operating point, where no node floats, the paths close
+* through 1 GOhm, because ngspice found no operating point at ss_000C_1v71
+* with 1 TOhm. A second operating point with the sources at the first one's
+* levels leaves those resistors without current, and the paths then close
+* through 1 Ohm, so they carry no current in the clocked run either. A
+* clocked run with the paths left open stopped on its first step.
 
 * ---- summing nodes, which are also the core's inputs ----
 Lsump   sump      dc_sump   1g
-Rsump   dc_sump   fix_sump  1e12
+Rsump   dc_sump   fix_sump  1e9
 Vsump   fix_sump  0         0
 Lsumn   sumn      dc_sumn   1g
-Rsumn   dc_sumn   fix_sumn  1e12
+Rsumn   dc_sumn   fix_sumn  1e9
 Vsumn   fix_sumn  0         0
 
 * ---- PMOS-pair gates ----
 Lgatep  xcore.xota.pgp  dc_gatep  1g
-Rgatep  dc_gatep        fix_gatep 1e12
+Rgatep  dc_gatep        fix_gatep 1e9
 Vgatep  fix_gatep       0         0
 Lgaten  xcore.xota.pgn  dc_gaten  1g
-Rgaten  dc_gaten        fix_gaten 1e12
+Rgaten  dc_gaten        fix_gaten 1e9
 Vgaten  fix_gaten       0         0
 
 * ---- CMFB control ----
 * One path across each sense capacitor holds its voltage, so the CM loop
 * stays closed at DC. A path from cmc to a fixed level would open it.
 Lsensep outp      dc_sensep  1g
-Rsensep dc_sensep fix_sensep 1e12
+Rsensep dc_sensep fix_sensep 1e9
 Vsensep fix_sensep xcore.cmc 0
 Lsensen outn      dc_sensen  1g
-Rsensen dc_sensen fix_sensen 1e12
+Rsensen dc_sensen fix_sensen 1e9
 Vsensen fix_sensen xcore.cmc 0
 
 * ---- bottom plates of the hold units ----
@@ -93,16 +95,16 @@ Vsensen fix_sensen xcore.cmc 0
 * phi2, and the pair floats. One path on the P side holds the pair. The path
 * of a unit that flips stays open, because it would pin the output.
 Lhold4  xsamp.bottom_p0b dc_hold4  1g
-Rhold4  dc_hold4         fix_hold4 1e12
+Rhold4  dc_hold4         fix_hold4 1e9
 Vhold4  fix_hold4        0         0
 Lhold3  xsamp.bottom_p3  dc_hold3  1g
-Rhold3  dc_hold3         fix_hold3 1e12
+Rhold3  dc_hold3         fix_hold3 1e9
 Vhold3  fix_hold3        0         0
 Lhold2  xsamp.bottom_p2  dc_hold2  1g
-Rhold2  dc_hold2         fix_hold2 1e12
+Rhold2  dc_hold2         fix_hold2 1e9
 Vhold2  fix_hold2        0         0
 Lhold1  xsamp.bottom_p1  dc_hold1  1g
-Rhold1  dc_hold1         fix_hold1 1e12
+Rhold1  dc_hold1         fix_hold1 1e9
 Vhold1  fix_hold1        0         0
 
 * ============================================================================
@@ -113,23 +115,29 @@ Vhold1  fix_hold1        0         0
 .control
 save v(sump) v(sumn) v(xcore.xota.pgp) v(xcore.xota.pgn) v(outp) v(outn) v(xcore.cmc)
 save v(xsamp.bottom_p0b) v(xsamp.bottom_p3) v(xsamp.bottom_p2) v(xsamp.bottom_p1)
-op
+let pass = 0
+while pass < 2
+  op
+  alter vsump dc = v(sump)
+  alter vsumn dc = v(sumn)
+  alter vgatep dc = v(xcore.xota.pgp)
+  alter vgaten dc = v(xcore.xota.pgn)
+  alter vsensep dc = v(outp) - v(xcore.cmc)
+  alter vsensen dc = v(outn) - v(xcore.cmc)
+  alter vhold4 dc = v(xsamp.bottom_p0b)
+  alter vhold3 dc = v(xsamp.bottom_p3)
+  alter vhold2 dc = v(xsamp.bottom_p2)
+  alter vhold1 dc = v(xsamp.bottom_p1)
+  let pass = pass + 1
+end
+
+* ---- paths closed ----
 let half_supply = @vsupply[dc]/2
 let holds4 = @vflip4[dc] lt half_supply
 let holds3 = @vflip3[dc] lt half_supply
 let holds2 = @vflip2[dc] lt half_supply
 let holds1 = @vflip1[dc] lt half_supply
 echo "held units (u0b u3 u2 u1): $&holds4 $&holds3 $&holds2 $&holds1"
-alter vsump dc = v(sump)
-alter vsumn dc = v(sumn)
-alter vgatep dc = v(xcore.xota.pgp)
-alter vgaten dc = v(xcore.xota.pgn)
-alter vsensep dc = v(outp) - v(xcore.cmc)
-alter vsensen dc = v(outn) - v(xcore.cmc)
-alter vhold4 dc = v(xsamp.bottom_p0b)
-alter vhold3 dc = v(xsamp.bottom_p3)
-alter vhold2 dc = v(xsamp.bottom_p2)
-alter vhold1 dc = v(xsamp.bottom_p1)
 alter rsump = 1
 alter rsumn = 1
 alter rgatep = 1
