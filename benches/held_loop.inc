@@ -57,12 +57,12 @@ izn 0 sumn dc 0 ac 0
 * ============================================================================
 
 * Each path is 1 GH in series with a fixed source set to the node's level.
-* For the phase-1 operating point, where no node floats, the paths close
-* through 1 GOhm, because ngspice found no operating point at ss_000C_1v71
-* with 1 TOhm. A second operating point with the sources at the first one's
-* levels leaves those resistors without current, and the paths then close
-* through 1 Ohm, so they carry no current in the clocked run either. A
-* clocked run with the paths left open stopped on its first step.
+* The paths close through 1 GOhm for two phase-1 operating points, where no
+* node floats, the second with the sources at the first one's levels so that
+* those resistors carry no current, and then through 1 Ohm, so they carry no
+* current in the clocked run either. A clocked run with the paths left open
+* stopped on its first step, and one operating point alone left about 1 nA in
+* each path.
 
 * ---- summing nodes, which are also the core's inputs ----
 Lsump   sump      dc_sump   1g
@@ -115,6 +115,10 @@ Vhold1  fix_hold1        0         0
 .control
 save v(sump) v(sumn) v(xcore.xota.pgp) v(xcore.xota.pgn) v(outp) v(outn) v(xcore.cmc)
 save v(xsamp.bottom_p0b) v(xsamp.bottom_p3) v(xsamp.bottom_p2) v(xsamp.bottom_p1)
+* ngspice found no phase-1 operating point at ss_085C_1v71 at gain 1 and at
+* ss_000C_1v71 at gain 4 without 1 pS from every node to ground, which is
+* removed again before the clocked run.
+option gshunt=1e-12
 let pass = 0
 while pass < 2
   op
@@ -132,6 +136,7 @@ while pass < 2
 end
 
 * ---- paths closed ----
+option gshunt=0
 let half_supply = @vsupply[dc]/2
 let holds4 = @vflip4[dc] lt half_supply
 let holds3 = @vflip3[dc] lt half_supply
