@@ -159,12 +159,14 @@ level, and every level is within 30 uV of its steady value after six periods.
 With the DC paths left open through 1 TOhm during the clocked run, the run at
 gain 4 stopped with "Timestep too small" on the node between an inductor and
 its resistor. The sources then took the levels of a phase-1 operating point,
-where no node floats, with the paths still at 1 TOhm, but pm_cmfb found no
-operating point at ss_000C_1v71 and ss_000C_1v71_rclow. The paths now close
-through 1 GOhm for two phase-1 operating points, the second with the sources
-at the first one's levels so that those resistors carry no current, and then
-through 1 Ohm for the clocked run. One operating point alone left about 1 nA
-in each path and moved vocm_err_mv by 0.2 at ss_000C_1v71.
+where no node floats, but ngspice found no such operating point for pm_cmfb
+at ss_000C_1v71 and ss_000C_1v71_rclow with the paths at 1 TOhm, nor for
+dcgain and pm_diff at ss_085C_1v71 with them at 1 GOhm. The paths now close
+through 1 GOhm for two phase-1 operating points solved with 1 pS from every
+node to ground, the second with the sources at the first one's levels so that
+those resistors carry no current. The shunt is then removed and the paths
+close through 1 Ohm for the clocked run. One operating point alone left about
+1 nA in each path and moved vocm_err_mv by 0.2 at ss_000C_1v71.
 
 1.19 Held clocks slowing the ramp
 ---------------------------------
