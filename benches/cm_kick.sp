@@ -3,10 +3,12 @@ hinro cm_kick: output common-mode kick in phi1
 * cm_kick.sp - output CM recovery from a kick in phi1
 * ----------------------------------------------------------------------------
 * Gain 1 and a constant input, so every period after the warm-up repeats. The
-* kick is a charge step into both outputs 20 ns into phi1 of period 4. The
-* response is the output CM less its value one period earlier at the same
-* point of phi1, which removes the clocked waveform. cm_baseline_mv is the
-* same difference between periods 3 and 2, the floor of the method.
+* CMFB reset level takes about a dozen periods to settle from the start of the
+* run, so the kick, a charge step into both outputs, comes 20 ns into phi1 of
+* period 14. The response is the output CM less its value one period earlier
+* at the same point of phi1, which removes the clocked waveform.
+* cm_baseline_mv is the same difference between periods 13 and 12, the floor
+* of the method.
 
 .param kick_v = 0.22
 
@@ -28,26 +30,26 @@ rg1  g1s  g1_r   1k
 rg0  g0s  g0_r   1k
 rrst rsts rstn_r 1k
 
-* ---- kick, 421 ns ----
-vkick kick   0      pwl(0 0 421n 0 421.2n {kick_v})
+* ---- kick, 1421 ns ----
+vkick kick   0      pwl(0 0 1421n 0 1421.2n {kick_v})
 rkick kick   kick_r 100
 XCKP  kick_r outp   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCKN  kick_r outn   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-.tran 0.05n 448n
+.tran 0.05n 1448n
 .save v(outp) v(outn)
 
 * ---- response ----------------------------------------------------------------
 
 * The grid is 0.05 ns, so one period is 2000 points and the window from the
-* kick to 447 ns (p1 still high) is 520 points.
+* kick to 1447 ns (p1 still high) is 520 points.
 .control
 run
 linearize v(outp) v(outn)
 let cm = (v(outp) + v(outn))/2
 let period = 2000
-let first = 8420
-let last = 8940
+let first = 28420
+let last = 28940
 let response = cm[first,last] - cm[first-period,last-period]
 let baseline = cm[first-period,last-period] - cm[first-2*period,last-2*period]
 
