@@ -163,7 +163,8 @@ if holds1
 end
 
 * ---- clocked run, levels 40 ns into the last phi2 ----
-* Six periods bring every level to within 30 uV of its steady value.
+* Six periods bring every level to within 40 uV of its steady value at
+* tt_025C_1v80, ss_000C_1v71 and ff_000C_1v89.
 tran 0.2n 590n
 let last = length(time) - 1
 let clocked_cm = (v(outp)[last] + v(outn)[last])/2

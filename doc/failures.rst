@@ -151,7 +151,7 @@ its operating point left the summing nodes, the PMOS gates and cmc floating.
 The output CM was 5.3 mV from its steady value after five periods and took a
 dozen to settle, and pm_diff printed a vocm_err_mv of 5.2 against 1.6 at
 tt_025C_1v80. The run now starts in phi1, where every node is at its reset
-level, and every level is within 30 uV of its steady value after six periods.
+level, and every level is within 40 uV of its steady value after six periods.
 
 1.18 Clocked run stopped on its first step
 ------------------------------------------

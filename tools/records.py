@@ -19,7 +19,7 @@ RUNS = [
     ("pm_sweep", "ss_000C_1v71", "rswitch=0.01,100,300,1000",
      "The same sweep at the slow, cold corner."),
     ("cm_kick", "ff_000C_1v89", None,
-     "A 20 mV common-mode kick on the outputs in phase 1 at the fast, cold corner (DR-5)."),
+     "A common-mode charge kick on the outputs in phase 1 at the fast, cold corner (DR-5)."),
 ]
 
 CROSSINGS = [
