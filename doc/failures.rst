@@ -218,3 +218,35 @@ The PMOS tail kept 50 mV of margin at ss_085C_1v71, read 40 ns into phase 2
 at an input CM of 0.85 V, where the PMOS gates rise with the summing nodes.
 The vpcm triode device was narrowed from 2.4 to 1.8 um, and the margin is
 now above 90 mV at every corner.
+
+1.24 Held benches far from their clocked levels
+-----------------------------------------------
+
+The first clocked run of the held benches started with both clocks low, so
+its operating point left the summing nodes, the PMOS gates and cmc floating.
+The output CM was 5.3 mV from its steady value after five periods and took a
+dozen to settle, and pm_diff printed a vocm_err_mv of 5.2 against 1.6 at
+tt_025C_1v80. The run now starts in phi1, where every node is at its reset
+level, and every level is within 40 uV of its steady value after six periods.
+
+1.25 Clocked run stopped on its first step
+------------------------------------------
+
+With the DC paths left open through 1 TOhm during the clocked run, the run at
+gain 4 stopped with "Timestep too small" on the node between an inductor and
+its resistor. The sources then took the levels of a phase-1 operating point,
+where no node floats, but ngspice found no such operating point for pm_cmfb
+at ss_000C_1v71 and ss_000C_1v71_rclow with the paths at 1 TOhm, nor for
+dcgain and pm_diff at ss_085C_1v71 with them at 1 GOhm. The paths now close
+through 1 GOhm for two phase-1 operating points solved with 1 pS from every
+node to ground, the second with the sources at the first one's levels so that
+those resistors carry no current. The shunt is then removed and the paths
+close through 1 Ohm for the clocked run. One operating point alone left about
+1 nA in each path and moved vocm_err_mv by 0.2 at ss_000C_1v71.
+
+1.26 Held clocks slowing the ramp
+---------------------------------
+
+Clock pulses held at one level still place breakpoints every period, so the
+60 us ramp of dcgain took ten times the steps it needed and the bench took
+64 s. The held pulses now have a period of 1 s, and the bench takes 18 s.
