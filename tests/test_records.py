@@ -72,3 +72,20 @@ def test_table_keeps_every_figure():
     lines = records.figure_table(runs)
     assert "   * - condition" in lines
     assert "     - 348.44" in lines
+
+
+# ---- mismatch runs ----------------------------------------------------------
+
+def test_mismatch_spread_known_figures():
+    runs, rows, failures = parse("records_mismatch.txt", "settle")
+    assert runs == [("mismatch", {"err_pct": "0.001314 to 0.0038712", "sat_margin_mv": "17.246 to 72.439",
+                                  "vout_min_v": "0.66177 to 0.70537"})]
+    assert [row for row, _ in rows] == ["settle_g4", "mc_settle", "mc_saturation"]
+    assert "sample 17" in rows[2][1]
+    assert failures == []
+
+
+def test_garbled_mismatch_line_is_a_failure():
+    runs, _, failures = parse("records_mismatch_garbled.txt", "settle")
+    assert runs == []
+    assert failures and failures[0][0] == "mismatch"

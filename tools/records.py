@@ -14,12 +14,20 @@ CONFIG = "records/hinro_records.toml"
 TARGET = ROOT / "doc" / "records.rst"
 
 RUNS = [
-    ("pm_sweep", "tt_025C_1v80", "rswitch=0.01,100,300,1000",
+    ("pm_sweep", "tt_025C_1v80", "rswitch=0.01,100,300,1000", 0,
      "Differential loop at gain 1 with the converter switch as a resistor from a short to 1 kOhm (DR-2)."),
-    ("pm_sweep", "ss_000C_1v71", "rswitch=0.01,100,300,1000",
+    ("pm_sweep", "ss_000C_1v71", "rswitch=0.01,100,300,1000", 0,
      "The same sweep at the slow, cold corner."),
-    ("cm_kick", "ff_000C_1v89", None,
+    ("cm_kick", "ff_000C_1v89", None, 0,
      "A common-mode charge kick on the outputs in phase 1 at the fast, cold corner (DR-5)."),
+    ("servo_kick", "ff_000C_1v89", None, 0,
+     "A 20 fC kick on the CMFB servo's vcmb in a held phase 1, fast and cold: undershoot shows the servo loop's margin."),
+    ("servo_kick", "ss_000C_1v71", None, 0,
+     "The same kick at the slow, cold corner."),
+    ("settle", "ss_085C_1v71", None, 30,
+     "Settling and saturation margin in 30 mismatch seeds at the slow, hot corner, outside the locked mismatch corner (R-1)."),
+    ("settle", "ff_000C_1v89", None, 30,
+     "The same 30 seeds at the fast, cold corner, where the servo's offset moves the output CM most (A-1)."),
 ]
 
 CROSSINGS = [
@@ -36,6 +44,8 @@ CROSSING_BENCHES = [
 ]
 
 RESULT = re.compile(r"^(\w+) (\S+)(?: (\w+=\S+))?: (.*)$")
+MISMATCH = re.compile(r"^(\w+) (\S+) mismatch: (.*)$")
+SPREAD = re.compile(r"^(\w+)=(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
 FIGURE = re.compile(r"^(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 ROW = re.compile(r"^row (\w+), (.*?)(?: at \S+)?$")
 
@@ -50,6 +60,14 @@ def parse(text, bench):
     """
     runs, rows, failures = [], [], []
     for line in text.splitlines():
+        spread = MISMATCH.match(line)
+        if spread and spread[1] == bench:
+            items = [SPREAD.match(item) for item in re.split(r", (?=\w+=)", spread[3])]
+            if all(items):
+                runs.append(("mismatch", {match[1]: f"{match[2]} to {match[3]}" for match in items}))
+            else:
+                failures.append(("mismatch", spread[3]))
+            continue
         result = RESULT.match(line)
         if result and result[1] == bench:
             items = result[4].split(", ")
@@ -67,20 +85,20 @@ def parse(text, bench):
     return runs, rows, failures
 
 
-def run(bench, corner, at, out):
+def run(bench, corner, at, out, samples=0):
     """The command as typed and what it printed."""
-    folder = Path(out) / f"{bench}_{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
-               "--out", str(folder)]
+    folder = Path(out) / f"{bench}_{corner}_{samples}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
+               "-j", str(min(samples, 4) or 1), "--out", str(folder)]
     if at:
         command += ["--at", at]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
     return " ".join(command), done.stdout + done.stderr
 
 
-def results(bench, corner, at, out):
+def results(bench, corner, at, out, samples=0):
     """The command and its parsed output; output with no result of the bench is a failure."""
-    command, output = run(bench, corner, at, out)
+    command, output = run(bench, corner, at, out, samples)
     try:
         return command, parse(output, bench)
     except ValueError as problem:
@@ -123,12 +141,14 @@ def main(argv=None):
             "too long or are too narrow for CI, so their results are kept here. Every",
             "figure is from the schematic.", ""]
 
-    for number, (bench, corner, at, about) in enumerate(RUNS, 1):
-        command, (runs, _, failures) = results(bench, corner, at, args.out)
-        text += section(f"{number}. {bench} at {corner}", "=")
+    for number, (bench, corner, at, samples, about) in enumerate(RUNS, 1):
+        command, (runs, rows, failures) = results(bench, corner, at, args.out, samples)
+        text += section(f"{number}. {bench} at {corner}" + (f", {samples} seeds" if samples else ""), "=")
         text += [about, "The run was ``" + command + "``.", ""]
         if runs:
             text += figure_table(runs) + [""]
+        if samples:
+            text += [f"- {row}: {verdict}" for row, verdict in rows] + [""]
         for condition, message in failures:
             text += [f"The run {condition or 'itself'} failed: {message}", ""]
             failed.append(command)
