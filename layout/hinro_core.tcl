@@ -238,7 +238,7 @@ set cascoden {nfet_01v8 3.2 0.4}
 set y0 -2.985
 row -14.655 $y0 [list [list XMS3C {*}$cascoden 1] [list XMS1C {*}$cascoden 1] [list XMBNC {*}$cascoden 2]]
 row 8.15 $y0 [list [list XMS2C {*}$cascoden 1] [list XMS4C {*}$cascoden 1] [list XMSUMA {*}$cascoden 1]]
-mos XMNCF nfet_01v8_lvt 10 0.5 8 1.29 -6.385
+mos XMNCF nfet_01v8_lvt 10 0.5 5 1.29 -6.385
 mos XMNCA nfet_01v8 7 0.5 1 6.585 -4.885
 mos XMSUMB nfet_01v8 0.8 1 1 15.455 -1.785
 rails XMS3C XMBNC
@@ -268,7 +268,7 @@ foreach {x y} [list -11.91 $vsumbar 1.29 $vsumfollower 10.895 $vsumbar] {
 
 # Sources up to the mirror drains.
 foreach name {XMS3C XMS1C XMBNC XMS2C XMS4C} { barvias $name s 0.9 }
-foreach k {1 3 5 7} { via1 [barx XMNCF $k] -2.385 }
+barvias XMNCF s 4.0
 via1 [barx XMNCA 1] -2.385
 hwire m2 [expr {[barx XMNCF 1] - 0.2}] [expr {[barx XMNCA 1] + 0.2}] -2.385
 foreach x [list [barx XMS3C 1] [barx XMS1C 1] [barx XMS4C 1] [barx XMNCF 3] [barx XMNCF 5]] {
@@ -296,8 +296,8 @@ foreach {name dy x1 x2} {XMS3C -0.6 -14.6 {} XMS1C -1.2 -13.79 {} XMBNC -0.6 -12
     hwire m2 $x1 $x2 $y
     set drainy($name) $y
 }
-foreach k {0 2 4 6 8} { via1 [barx XMNCF $k] -8.385 }
-hwire m2 [expr {[barx XMNCF 0] - 0.2}] [expr {[barx XMNCF 8] + 0.2}] -8.385
+barvias XMNCF d -2.0
+hwire m2 [expr {[barx XMNCF 0] - 0.2}] [expr {[barx XMNCF 4] + 0.2}] -8.385
 via1 [barx XMNCA 0] -7.5
 up [barx XMNCA 0] -7.5 m4
 up [barx XMNCF 0] -8.385 m4
@@ -674,10 +674,11 @@ tap 16.0 $vbpt2
 set cmfb(first)      21.3
 set cmfb(pitch)      2.4
 set cmfb(columns)    8
+set cmfb(outer)      [expr {$cmfb(first) + $cmfb(columns) * $cmfb(pitch) - 1.2}]
 set cmfb(base)       62.8
 set cmfb(pmostop)    [expr {$cmfb(base) + 10.7}]
 set cmfb(nmosbottom) [expr {$cmfb(pmostop) + 2.0}]
-foreach {net dy} {cmc 0 outp 0.8 vcmb 1.6 vocm 2.4} { set lower($net) [expr {$cmfb(base) + $dy}] }
+foreach {net dy} {cmc 0 outp 0.8 vcmb 1.6 otie 2.4 vocm 3.2} { set lower($net) [expr {$cmfb(base) + $dy}] }
 foreach {net dy} {p1b -6.3 p2b -6.9 p1 -7.5} { set pgate($net) [expr {$cmfb(pmostop) + $dy}] }
 foreach {net dy} {p1 4.2 p2 4.8 p1b 5.4} { set ngate($net) [expr {$cmfb(nmosbottom) + $dy}] }
 foreach {net dy} {outp 6.2 gs 7.0 rbp 7.8 rtp 8.6} { set upper($net) [expr {$cmfb(nmosbottom) + $dy}] }
@@ -746,10 +747,11 @@ proc block {sign columns} {
         incr index
     }
     set inner [expr {$sign * ($cmfb(first) - 1.2)}]
-    set outer [expr {$sign * ($cmfb(first) + $cmfb(columns) * $cmfb(pitch) - 1.2)}]
+    set outer [expr {$sign * $cmfb(outer)}]
+    set last [expr {$sign * ($cmfb(first) + $index * $cmfb(pitch) - 1.2)}]
     railstrip $inner $outer $cmfb(nmosbottom)
-    railstrip $inner $outer $cmfb(pmostop)
-    rect nwell $inner [expr {$pgate(p1b) + 0.2}] $outer [expr {$cmfb(pmostop) + 0.265}]
+    railstrip $inner $last $cmfb(pmostop)
+    rect nwell $inner [expr {$pgate(p1b) + 0.2}] $last [expr {$cmfb(pmostop) + 0.265}]
     foreach net [array names ngate] { hwire m2 $inner $outer $ngate($net) }
     foreach net [array names pgate] { hwire m2 $inner $outer $pgate($net) }
     foreach net [array names lower] { hwire m4 $inner $outer $lower($net) 0.4 }
@@ -759,7 +761,7 @@ proc block {sign columns} {
 set switchn {nfet_01v8_lvt 0.42 0.15}
 set switchp {pfet_01v8_lvt 0.84 0.35}
 block -1 [list \
-    [list [list XMONP nfet_01v8_lvt 2 0.15 p1] [list XMOPP pfet_01v8_lvt 4 0.35 p1b] outp vocm] \
+    [list [list XMONP nfet_01v8_lvt 2 0.15 p1] [list XMOPP pfet_01v8_lvt 4 0.35 p1b] outp otie] \
     [list [list XMGNP {*}$switchn p1] [list XMGPP {*}$switchp p1b] gs outp] \
     [list [list XM2NBP {*}$switchn p2] [list XM2PBP {*}$switchp p2b] rbp outp] \
     [list [list XM1NBP {*}$switchn p1] [list XM1PBP {*}$switchp p1b] rbp vocm] \
@@ -768,13 +770,37 @@ block -1 [list \
     [list [list XM1NC nfet_01v8_lvt 1.5 0.15 p1] {} {} {cmc vcmb}] \
     [list [list XM1ND nfet_01v8_lvt 0.75 0.15 p1b] {} {} {cmc cmc}]]
 block 1 [list \
-    [list [list XMONN nfet_01v8_lvt 2 0.15 p1] [list XMOPN pfet_01v8_lvt 4 0.35 p1b] outp vocm] \
+    [list [list XMONN nfet_01v8_lvt 2 0.15 p1] [list XMOPN pfet_01v8_lvt 4 0.35 p1b] outp otie] \
     [list [list XMGNN {*}$switchn p1] [list XMGPN {*}$switchp p1b] gs outp] \
     [list [list XM2NBN {*}$switchn p2] [list XM2PBN {*}$switchp p2b] rbp outp] \
     [list [list XM1NBN {*}$switchn p1] [list XM1PBN {*}$switchp p1b] rbp vocm] \
     [list [list XM1NTN {*}$switchn p1] [list XM1PTN {*}$switchp p1b] rtp vcmb] \
     [list [list XM2NTN {*}$switchn p2] [list XM2PTN {*}$switchp p2b] rtp cmc] \
     [list [list XMHN {*}$switchn p1b] [list XMHP {*}$switchp p1] gs vocm]]
+
+# ---- Output tie resistor --------------------------------------------------
+
+# XRTIE takes the free eighth column of the N side block, out of its n-well,
+# with the top side of its guard ring on the NMOS rail. The kit generates a
+# 0.35 um wide high-resistance poly resistor as its 0p35 cell, which Magic
+# extracts under that name and LVS matches to the schematic's res_high_po.
+set x [expr {$cmfb(first) + 7 * $cmfb(pitch)}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRTIE w 0.35 l 1.3
+set def [instance list celldef XRTIE]
+select cell XRTIE
+delete
+set y [expr {$cmfb(nmosbottom) - [lindex [cellname list property $def FIXED_BBOX] 3] * 0.005}]
+getcell $def child 0 0 parent [um $x] [um $y]
+identify XRTIE
+
+# Each end contact reaches its lower line on a riser beside the body.
+foreach {dy dx net} {1.68 -0.75 vocm -1.68 0.75 otie} {
+    set end [expr {$y + $dy}]
+    via1 $x $end
+    hwire m2 $x [expr {$x + $dx}] $end
+    riser [expr {$x + $dx}] $end $lower($net)
+}
 
 # ---- Links of the blocks --------------------------------------------------
 
@@ -795,7 +821,7 @@ foreach sign {-1 1} {
 foreach net {p1 p1b p2 p2b} { hwire m4 -19.9 19.9 $clock($net) 0.4 }
 
 # Lines that cross the core.
-foreach net {vcmb vocm} { hwire m4 -20.1 20.1 $lower($net) 0.4 }
+foreach net {vcmb otie vocm} { hwire m4 -20.1 20.1 $lower($net) 0.4 }
 hwire m4 -20.1 20.1 $upper(gs) 0.4
 foreach sign {-1 1} {
     set x [expr {$sign * 2.5}]
@@ -832,30 +858,33 @@ foreach sign {-1 1} {
 
 # Sense and refresh capacitors mirror about the axis, bottom-plate strips
 # towards it, each plate on its own short stub.
-proc cap {name w x y {orient 0}} {
+# A size is one side, or {w l} with l along y.
+proc cap {name size x y {orient 0}} {
     global device
+    lassign $size w l
+    if {$l eq {}} { set l $w }
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
     set def [instance list celldef $name]
     select cell $name
     delete
     getcell $def $orient child 0 0 parent [um $x] [um $y]
     identify $name
-    set device($name) [dict create w $w x $x y $y sign [expr {$orient eq "h" ? -1 : 1}]]
+    set device($name) [dict create w $w l $l x $x y $y sign [expr {$orient eq "h" ? -1 : 1}]]
 }
 # Extents of the metal3 bottom plate or the metal4 top plate.
 proc plate {name which} {
-    set w [get $name w]
     set x [get $name x]
     set y [get $name y]
     set sign [get $name sign]
-    set half [expr {$w / 2.0}]
+    set half [expr {[get $name w] / 2.0}]
+    set halfl [expr {[get $name l] / 2.0}]
     if {$which eq "bottom"} {
-        return [list [expr {$x - $half - 0.93}] [expr {$y - $half - 0.2}] [expr {$x + $half + 0.93}] [expr {$y + $half + 0.2}]]
+        return [list [expr {$x - $half - 0.93}] [expr {$y - $halfl - 0.2}] [expr {$x + $half + 0.93}] [expr {$y + $halfl + 0.2}]]
     }
     set a [expr {$x - $sign * ($half + 0.535)}]
     set b [expr {$x + $sign * ($half - 0.925)}]
-    return [list [expr {min($a, $b)}] [expr {$y - $half + 0.195}] [expr {max($a, $b)}] [expr {$y + $half - 0.195}]]
+    return [list [expr {min($a, $b)}] [expr {$y - $halfl + 0.195}] [expr {max($a, $b)}] [expr {$y + $halfl - 0.195}]]
 }
 
 foreach {sign side orient} {-1 P 0 1 N h} {
@@ -940,9 +969,8 @@ foreach {sign set reset} {-1 XMRSP XMRDP 1 XMRSN XMRDN} {
 
 # Bottom plates tie to the supply plates of the tail rows (vss), the PMOS
 # tails (vdd) and the bias PMOS row (vdd) through tabs beside the MIM, since
-# via2 may not sit under it. The three 30 um capacitors and one 22 um one
-# stand in a column at the right, their bottom plates chained to the
-# bottom-right corner.
+# via2 may not sit under it. XCDNC, beside the PMOS pair on the left, taps
+# the left vss trunk instead.
 proc tab {x1 y1 x2 y2 vias} {
     rect m3 $x1 $y1 $x2 $y2
     foreach {x y} $vias { via2 $x $y }
@@ -951,7 +979,7 @@ proc tab {x1 y1 x2 y2 vias} {
 set cornerx 30.33
 cap XCDBN 22 -$cornerx -4.2 h
 cap XCDPM 22 $cornerx -4.2
-cap XCSV 22 -$cornerx 37.5 h
+cap XCDNC 22 -$cornerx 37.5 h
 cap XCDPT 22 $cornerx 37.5
 set topy [expr {[lindex [plate XCRP bottom] 3] + 1.35 + 11.2}]
 cap XCDBP 22 -$cornerx $topy h
@@ -960,17 +988,16 @@ rect m2 [ringx XMNCS r] [expr {$y11 + 2.14}] 19.0 [ringy XMSLA t]
 rect m2 -19.0 [expr {$y11 + 2.14}] -15.4 [ringy XMSLA t]
 foreach sign {-1 1} {
     tab [expr {$sign * 18.4}] 3.4 [expr {$sign * 17.7}] 5.6 [list [expr {$sign * 18.05}] 3.9 [expr {$sign * 18.05}] 5.1]
-    tab [expr {$sign * 21.0}] 48.7 [expr {$sign * 18.4}] 50.6 \
-        [list [expr {$sign * 20.6}] 49.8 [expr {$sign * 19.8}] 49.8 [expr {$sign * 19.0}] 49.8]
     tab [expr {$sign * 19.0}] 91.0 [expr {$sign * 18.4}] [expr {$topy - 11.0}] [list [expr {$sign * 18.7}] 91.7]
 }
+tab 21.0 48.7 18.4 50.6 [list 20.6 49.8 19.8 49.8 19.0 49.8]
 
 # Top plates from the bias bus and the CMFB lines.
 via3 -12.8 -3.0
 hwire m4 -12.8 -19.0 -3.0 0.4
 vwire m4 30.0 [expr {$vpcmline + 0.2}] [lindex [plate XCDPM top] 3]
-riser -22.6 {} [list 50.1 $lower(vcmb)]
-vwire m4 -22.6 50.1 [lindex [plate XCSV top] 3]
+via3 12.8 46.0
+hwire m4 12.8 -19.0 46.0 0.4
 via3 16.0 37.5
 hwire m4 16.0 19.0 37.5 0.4
 vwire m3 -13.6 [expr {$y11 - 2.3}] [expr {$topy + 0.7}]
@@ -981,13 +1008,17 @@ hwire m4 15.2 19.0 $vbpcgate 0.4
 
 # ---- Capacitor column -----------------------------------------------------
 
+# The vsum and vocm capacitors chain their bottom plates to the
+# bottom-right corner. The servo capacitor's square on top joins its bottom
+# plate to that of XCDPC (vdd).
 set columnx 59.33
 cap XCDSM 30 $columnx -1.57
 cap XCDCM1 30 $columnx 31.49
 cap XCDCM2 30 $columnx 64.55
-cap XCDNC 22 55.33 92.88
+cap XCSV1 30 $columnx 97.61
 rect m3 42.1 -2.0 43.7 2.0
-foreach {low high} {XCDSM XCDCM1 XCDCM1 XCDCM2 XCDCM2 XCDNC} {
+rect m3 42.1 93.0 43.7 112.0
+foreach {low high} {XCDSM XCDCM1 XCDCM1 XCDCM2} {
     rect m3 50.0 [expr {[lindex [plate $low bottom] 3] - 0.5}] 52.0 [expr {[lindex [plate $high bottom] 1] + 0.5}]
 }
 vwire m4 46.0 [expr {[lindex [plate XCDCM1 top] 3] - 0.5}] [expr {[lindex [plate XCDCM2 top] 1] + 0.5}]
@@ -995,15 +1026,54 @@ vwire m3 14.4 -16.21 $vsumline
 via3 14.4 -16.0
 hwire m4 14.4 44.2 -16.0 0.4
 hwire m4 20.1 44.2 $lower(vocm) 0.4
-vwire m3 12.8 [expr {$y11 - 0.5}] 91.81
-via3 12.8 91.6
-hwire m4 12.8 44.2 91.6 0.4
 
-# The servo tail has no other vss metal nearby, so its sources run on
-# metal2 under the corner capacitor to the top of the column.
-set vsstop [expr {[lindex [plate XCDNC bottom] 3] + 1.0}]
-tab 44.0 [expr {$vsstop - 1.2}] 46.0 [expr {$vsstop + 0.5}] [list 45.0 $vsstop]
-hwire m2 [barx XMSVT 2] 45.2 $vsstop
+# ---- Servo capacitor ------------------------------------------------------
+
+# The generator draws no MIM over 30 um a side, so the 2 pF of XCSV is the
+# 30 um square XCSV1 and a 12 x 5.6 um XCSV2 above the servo, whose areas
+# add to that of the schematic's 31.1 um square. LVS merges the two.
+set feed [expr {[lindex [plate XCSV1 top] 1] + 0.6}]
+hwire m4 $cmfb(outer) 41.2 $lower(vcmb) 0.4
+riser 41.2 {} [list $lower(vcmb) $feed]
+hwire m4 41.2 44.2 $feed 0.4
+
+# vcmb rises past the servo to the top plate on metal4, because other metal3
+# must keep 1.2 um from a bottom plate.
+cap XCSV2 {12 5.6} -1.5 111.4
+set x [barx XMSLB 0]
+vwire m3 $x $vcmb13 107.11
+via3 $x 106.9
+vwire m4 $x 106.9 [expr {[lindex [plate XCSV2 top] 1] + 0.4}]
+# Bottom plate on that of XCDPC
+rect m3 [expr {[lindex [plate XCSV2 bottom] 2] - 0.4}] 112.4 18.8 [lindex [plate XCSV2 bottom] 3]
+
+# ============================================================================
+# vss trunks
+# ============================================================================
+
+# The rings of the switch blocks and restore switches, the tie resistor's
+# guard and the servo tail have no vss metal nearby. A metal2 trunk each
+# side leaves the tail plate and runs under the capacitors to them.
+set trunk 41.8
+foreach {sign set reset} {-1 XMRSP XMRDP 1 XMRSN XMRDN} {
+    set x [expr {$sign * $trunk}]
+    set top [expr {$sign < 0 ? $cmfb(nmosbottom) : [ringy XMSVT t]}]
+    rect m2 [expr {$sign < 0 ? $tailleft : $tailright}] [expr {$y1 + 0.44}] [expr {$x + $sign * 0.2}] [expr {$y2 - 0.44}]
+    vwire m2 $x [expr {$y1 + 0.44}] [expr {$top + 0.16}]
+
+    # Restore switch rings
+    set edge [expr {[get $reset x] + $sign * 0.5}]
+    rect m1 $edge [ringy $reset t] [ringx $reset [expr {$sign < 0 ? "l" : "r"}]] [ringy $set b]
+    via1 $edge [ringy $reset b]
+    hwire m2 $edge $x [ringy $reset b] 0.26
+
+    # Switch block NMOS rail
+    rect m1 [expr {$sign * $cmfb(outer)}] [expr {$cmfb(nmosbottom) - 0.15}] [expr {$x + $sign * 0.16}] [expr {$cmfb(nmosbottom) + 0.15}]
+    via1 $x $cmfb(nmosbottom)
+}
+hwire m2 [barx XMSVT 2] [expr {$trunk + 0.2}] [ringy XMSVT t]
+# XCDNC bottom plate
+tab [expr {-$trunk - 0.46}] 25.4 [expr {-$trunk + 0.5}] [lindex [plate XCDNC bottom] 1] [list -$trunk 25.8]
 
 # ============================================================================
 # Ports and output
