@@ -250,3 +250,15 @@ close through 1 Ohm for the clocked run. One operating point alone left about
 Clock pulses held at one level still place breakpoints every period, so the
 60 us ramp of dcgain took ten times the steps it needed and the bench took
 64 s. The held pulses now have a period of 1 s, and the bench takes 18 s.
+
+1.27 Gain against swing short at the low output
+-----------------------------------------------
+
+On the first extracted core the held-phase-2 ramp of dcgain read 62.8 dB at
++-0.2 V per side at ss_085C_1v71, against the 63 dB aimed at, and 63.7 dB on
+the schematic. The gain fell symmetrically at both ends of the ramp, and a
+longer NMOS cascode raised it where a longer PMOS cascode or input pair did
+not, so the low output's cascode set it. The NMOS cascodes went from 96/0.5
+to 144/0.75 and their replica in the vbnc generator with them. On the
+schematic a_swing_db is now 65.8 dB at ss_085C_1v71, and the differential
+loop's phase margin at ff_000C_1v89 fell from 82 to 75 degrees.

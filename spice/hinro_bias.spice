@@ -40,7 +40,7 @@ XMSUMB  sx    vsum  vss  vss  sky130_fd_pr__nfet_01v8 w=0.8 l=1   nf=1 ad=0.232 
 * rise 150 mV from ff_000C_1v89 to ss_085C_1v71 and starved the input pair
 * at one end and the cascodes at the other.
 XMNCS   vbnc  vbpx  vdd  vdd  sky130_fd_pr__pfet_01v8     w=12  l=0.5 nf=2 ad=1.74 as=3.48  pd=12.58 ps=25.16 $ 10 uA
-XMNCA   vbnc  vbnc  ncf  vss  sky130_fd_pr__nfet_01v8     w=7   l=0.5 nf=1 ad=2.03 as=2.03  pd=14.58 ps=14.58 $ cascode density, 1.4 uA/um
+XMNCA   vbnc  vbnc  ncf  vss  sky130_fd_pr__nfet_01v8     w=10.5 l=0.75 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ cascode density, 0.95 uA/um
 XMNCF   vdd   vsum  ncf  vss  sky130_fd_pr__nfet_01v8_lvt w=50  l=0.5 nf=5 ad=8.7  as=8.7   pd=61.74 ps=61.74 $ 0.2 uA/um, near threshold
 XMNCK   ncf   vbn   vss  vss  sky130_fd_pr__nfet_01v8     w=10  l=1   nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 20 uA, 10 of them through the follower
 

@@ -37,7 +37,7 @@ XM1ND   cmc   p1b   cmc   vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1 ad=
 
 * ---- Reset-level servo ---------------------------------------------------------
 
-* vcmb is integrated on XCSV by a transconductor that compares the output CM
+* vcmb is integrated on XCSV1 and XCSV2 by a transconductor that compares the output CM
 * with vocm while the p1 ties hold the outputs. It settles where the ties carry
 * no current, so neither a replica error nor mismatch between the load halves
 * reaches the vocm pin or the phase-2 CM. The transconductor stays on, and in
@@ -51,7 +51,8 @@ XMSA    sva   gs    svs   vss sky130_fd_pr__nfet_01v8 w=8    l=2    nf=2 ad=1.16
 XMSB    vcmb  vocm  svs   vss sky130_fd_pr__nfet_01v8 w=8    l=2    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ reference side, as the sense side
 XMSLA   sva   sva   vdd   vdd sky130_fd_pr__pfet_01v8 w=6    l=1    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load W/L, so Vsg near that of the loads
 XMSLB   vcmb  sva   vdd   vdd sky130_fd_pr__pfet_01v8 w=6    l=1    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load W/L, so Vsg near that of the loads
-XCSV    vcmb  vdd   sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.1            $ 2 pF, loop crossover near 20 MHz in p1
+XCSV1   vcmb  vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                $ 2 pF with XCSV2, loop crossover near 20 MHz in p1
+XCSV2   vcmb  vdd   sky130_fd_pr__cap_mim_m3_1 w=12 l=5.6               $ the generator draws no MIM over 30 um
 
 * ---- Sense gate: output CM in p1, vocm in p2 ---------------------------------
 

@@ -20,8 +20,8 @@ XMPINN  cnp   pgn  ptail vdd sky130_fd_pr__pfet_01v8 w=72  l=0.5 nf=8  ad=10.44 
 
 * ---- NMOS cascodes ----------------------------------------------------------
 
-XMNCP   outp  vbnc cnp   vss sky130_fd_pr__nfet_01v8 w=96  l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ 1.4 uA/um, Vdsat 0.1 V at ss hot
-XMNCN   outn  vbnc cnn   vss sky130_fd_pr__nfet_01v8 w=96  l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ 1.4 uA/um, Vdsat 0.1 V at ss hot
+XMNCP   outp  vbnc cnp   vss sky130_fd_pr__nfet_01v8 w=144 l=0.75 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06 $ L 0.75 for a_swing, 0.9 uA/um, Vdsat 0.1 V at ss hot
+XMNCN   outn  vbnc cnn   vss sky130_fd_pr__nfet_01v8 w=144 l=0.75 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06 $ L 0.75 for a_swing, 0.9 uA/um, Vdsat 0.1 V at ss hot
 
 * ---- PMOS cascodes and loads ------------------------------------------------
 
