@@ -239,7 +239,7 @@ set y0 -2.985
 row -14.655 $y0 [list [list XMS3C {*}$cascoden 1] [list XMS1C {*}$cascoden 1] [list XMBNC {*}$cascoden 2]]
 row 8.15 $y0 [list [list XMS2C {*}$cascoden 1] [list XMS4C {*}$cascoden 1] [list XMSUMA {*}$cascoden 1]]
 mos XMNCF nfet_01v8_lvt 10 0.5 5 1.29 -6.385
-mos XMNCA nfet_01v8 7 0.5 1 6.585 -4.885
+mos XMNCA nfet_01v8 10.5 0.75 1 6.46 -6.635
 mos XMSUMB nfet_01v8 0.8 1 1 15.455 -1.785
 rails XMS3C XMBNC
 rails XMS2C XMSUMA
@@ -347,25 +347,30 @@ hwire m2 -11.2 11.2 [expr {$y3 - 2.6}]
 
 # ---- NMOS cascodes --------------------------------------------------------
 
-set cascn [pattern XMNCP XMNCN ABBAABBAABBA]
+# ABBAABBA in units of three 12 um fingers.
+set cascn [pattern XMNCP XMNCN ABBAABBA]
 set items {}
-foreach name $cascn { lappend items [list $name nfet_01v8 8 0.5 2] }
-set y4 [nextrow {XDNL XDNR} 8 n $gap]
+foreach name $cascn { lappend items [list $name nfet_01v8 12 0.75 3] }
+set y4 [nextrow {XDNL XDNR} 12 n $gap]
 row [expr {-[rowwidth $items] / 2.0}] $y4 $items
 rails [lindex $cascn 0] [lindex $cascn end]
 rect m1 [ringx XDNL l] [ringy XMTAIL3 t] [ringx XDNR r] [ringy XDNL b]
 rect m1 [ringx XDNL l] [ringy XDNL t] [ringx XDNR r] [ringy [lindex $cascn 0] b]
-set vbnc_y [gatebar [lindex $cascn 0] t [expr {[fingerx [lindex $cascn 0] 0] - 0.23}] \
-    [expr {[fingerx [lindex $cascn end] 1] + 0.23}]]
+set vbnc_y [gatebar [lindex $cascn 0] t [expr {[fingerx [lindex $cascn 0] 0] - 0.355}] \
+    [expr {[fingerx [lindex $cascn end] 2] + 0.355}]]
+
+# A unit of three fingers ends on a source bar, so the units right of the
+# axis take their drains on the odd bars and the row stays mirror-symmetric.
 foreach name $cascn {
+    if {[get $name x] < 0} { lassign {d s} drain source } else { lassign {s d} drain source }
     if {[string match XMNCP* $name]} {
-        barvias $name d 3.0; barvias $name s -2.2
+        barvias $name $drain 3.0; barvias $name $source -2.2
     } else {
-        barvias $name d 2.2; barvias $name s -3.0
+        barvias $name $drain 2.2; barvias $name $source -3.0
     }
 }
 set x1 [barx [lindex $cascn 0] 0]
-set x2 [barx [lindex $cascn end] 2]
+set x2 [barx [lindex $cascn end] 3]
 foreach dy {3.0 2.2 -2.2 -3.0} { hwire m2 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y4 + $dy}] }
 
 # ---- PMOS input pair ------------------------------------------------------
@@ -989,8 +994,11 @@ rect m2 -19.0 [expr {$y11 + 2.14}] -15.4 [ringy XMSLA t]
 foreach sign {-1 1} {
     tab [expr {$sign * 18.4}] 3.4 [expr {$sign * 17.7}] 5.6 [list [expr {$sign * 18.05}] 3.9 [expr {$sign * 18.05}] 5.1]
     tab [expr {$sign * 19.0}] 91.0 [expr {$sign * 18.4}] [expr {$topy - 11.0}] [list [expr {$sign * 18.7}] 91.7]
+    # Bias row vdd plate down to the tab
+    rect m2 [expr {$sign * 19.0}] 91.5 [expr {$sign * 18.4}] [expr {$y11 + 2.3}]
 }
-tab 21.0 48.7 18.4 50.6 [list 20.6 49.8 19.8 49.8 19.0 49.8]
+set y [expr {$y6 + 1.44}]
+tab 21.0 48.7 18.4 [expr {$y + 0.3}] [list 20.6 $y 19.8 $y 19.0 $y]
 
 # Top plates from the bias bus and the CMFB lines.
 via3 -12.8 -3.0
@@ -1008,19 +1016,26 @@ hwire m4 15.2 19.0 $vbpcgate 0.4
 
 # ---- Capacitor column -----------------------------------------------------
 
-# The vsum and vocm capacitors chain their bottom plates to the
-# bottom-right corner. The servo capacitor's square on top joins its bottom
-# plate to that of XCDPC (vdd).
+# The column stacks upwards from the bottom-right corner. Bottom plates on
+# one net are joined by a 0.5 um strip of metal3 as wide as the plate below,
+# which keeps the MIMs 0.9 um apart. XCDCM2 (vss) and XCSV1 (vdd) keep
+# 1.14 um between plates, the 1.34 um that unrelated metal3 needs from a MIM
+# less the 0.2 um margin.
+proc stack {name size x below gap} {
+    set edge [lindex [plate $below bottom] 3]
+    set l [lindex $size end]
+    cap $name $size $x [expr {$edge + $gap + $l / 2.0 + 0.2}]
+    if {$gap < 1.0} {
+        set bottom [plate $below bottom]
+        rect m3 [lindex $bottom 0] $edge [lindex $bottom 2] [lindex [plate $name bottom] 1]
+    }
+}
+
 set columnx 59.33
 cap XCDSM 30 $columnx -1.57
-cap XCDCM1 30 $columnx 31.49
-cap XCDCM2 30 $columnx 64.55
-cap XCSV1 30 $columnx 97.61
+stack XCDCM1 30 $columnx XCDSM 0.5
+stack XCDCM2 30 $columnx XCDCM1 0.5
 rect m3 42.1 -2.0 43.7 2.0
-rect m3 42.1 93.0 43.7 112.0
-foreach {low high} {XCDSM XCDCM1 XCDCM1 XCDCM2} {
-    rect m3 50.0 [expr {[lindex [plate $low bottom] 3] - 0.5}] 52.0 [expr {[lindex [plate $high bottom] 1] + 0.5}]
-}
 vwire m4 46.0 [expr {[lindex [plate XCDCM1 top] 3] - 0.5}] [expr {[lindex [plate XCDCM2 top] 1] + 0.5}]
 vwire m3 14.4 -16.21 $vsumline
 via3 14.4 -16.0
@@ -1029,23 +1044,18 @@ hwire m4 20.1 44.2 $lower(vocm) 0.4
 
 # ---- Servo capacitor ------------------------------------------------------
 
-# The generator draws no MIM over 30 um a side, so the 2 pF of XCSV is the
-# 30 um square XCSV1 and a 12 x 5.6 um XCSV2 above the servo, whose areas
-# add to that of the schematic's 31.1 um square. LVS merges the two.
+# The generator draws no MIM over 30 um a side, so the servo capacitor is
+# the 30 um square XCSV1 with the 12 x 5.6 um XCSV2 above it, at the top of
+# the column. Their bottom plates join that of XCDPC (vdd).
+stack XCSV1 30 $columnx XCDCM2 1.14
+stack XCSV2 {12 5.6} [expr {$columnx - 9.0}] XCSV1 0.5
+vwire m4 46.0 [expr {[lindex [plate XCSV1 top] 3] - 0.5}] [expr {[lindex [plate XCSV2 top] 1] + 0.5}]
+rect m3 42.1 [expr {[lindex [plate XCDPC bottom] 1] + 0.7}] 43.7 [expr {[lindex [plate XCSV1 bottom] 3] - 0.5}]
+
 set feed [expr {[lindex [plate XCSV1 top] 1] + 0.6}]
 hwire m4 $cmfb(outer) 41.2 $lower(vcmb) 0.4
 riser 41.2 {} [list $lower(vcmb) $feed]
 hwire m4 41.2 44.2 $feed 0.4
-
-# vcmb rises past the servo to the top plate on metal4, because other metal3
-# must keep 1.2 um from a bottom plate.
-cap XCSV2 {12 5.6} -1.5 111.4
-set x [barx XMSLB 0]
-vwire m3 $x $vcmb13 107.11
-via3 $x 106.9
-vwire m4 $x 106.9 [expr {[lindex [plate XCSV2 top] 1] + 0.4}]
-# Bottom plate on that of XCDPC
-rect m3 [expr {[lindex [plate XCSV2 bottom] 2] - 0.4}] 112.4 18.8 [lindex [plate XCSV2 bottom] 3]
 
 # ============================================================================
 # vss trunks
