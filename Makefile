@@ -54,7 +54,7 @@ gmid:
 
 # ---- Recorded runs outside CI -----------------------------------------------
 
-records: rtl
+records: rtl layout
 	$(PYTHON) tools/records.py --out $(RECORDS_OUT)
 
 # ---- Checks -----------------------------------------------------------------

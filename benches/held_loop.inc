@@ -116,8 +116,11 @@ Vhold1  fix_hold1        0         0
 save v(sump) v(sumn) v(xcore.xota.pgp) v(xcore.xota.pgn) v(outp) v(outn) v(xcore.cmc)
 save v(xsamp.bottom_p0b) v(xsamp.bottom_p3) v(xsamp.bottom_p2) v(xsamp.bottom_p1)
 * ngspice found no phase-1 operating point at ss_085C_1v71 at gain 1 and at
-* ss_000C_1v71 at gain 4 without 1 pS from every node to ground, which is
-* removed again before the clocked run.
+* ss_000C_1v71 at gain 4 without 1 pS from every node to ground. The shunt
+* stays for the clocked run, because without it the run at gain 4 on the
+* extracted core at ss_000C_1v71 crawls at sub-picosecond steps under the
+* sign-off's HSPICE compatibility mode. 1 pS discharges a summing node with a
+* time constant of about a second.
 option gshunt=1e-12
 let pass = 0
 while pass < 2
@@ -136,7 +139,6 @@ while pass < 2
 end
 
 * ---- paths closed ----
-option gshunt=0
 let half_supply = @vsupply[dc]/2
 let holds4 = @vflip4[dc] lt half_supply
 let holds3 = @vflip3[dc] lt half_supply

@@ -83,13 +83,16 @@ def ota_devices(netlist):
 
 # ---- deck -------------------------------------------------------------------
 
-def clock(rise_times, widths, vdd, inverted=False):
+def clock(rise_times, widths, vdd, inverted=False, starts_high=False):
+    """PWL points of a clock; starts_high holds the first pulse from time zero."""
     low, high = (vdd, 0.0) if inverted else (0.0, vdd)
-    points = [(0.0, low)]
-    for rise, width in zip(rise_times, widths):
+    points = [(0.0, high if starts_high else low)]
+    for index, (rise, width) in enumerate(zip(rise_times, widths)):
         start = rise - EDGE / 2
         stop = rise + width - EDGE / 2
-        points += [(start, low), (start + EDGE, high), (stop, high), (stop + EDGE, low)]
+        if index or not starts_high:
+            points += [(start, low), (start + EDGE, high)]
+        points += [(stop, high), (stop + EDGE, low)]
     return " ".join(f"{time * 1e9:.4f}n {level:.4g}" for time, level in points)
 
 
@@ -108,13 +111,17 @@ def deck(periods, vdd, devices, t_end):
     rises2 = [rise + PHI2_DELAY for rise in rises1]
     widths2 = [period[1] for period in periods]
     vectors = [f"@{name}[{quantity}]" for name in devices for quantity in ("vds", "vdsat")]
+    # phi1 is high from time zero, so the run starts from the operating point
+    # of a long sampling phase, with the CMFB servo settled. From one with phi1
+    # low, where cmc and the summing nodes float, some mismatch seeds took five
+    # periods to bring the output CM back and put the tail in triode meanwhile.
     lines = [
         "* settle at every input CM",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'benches' / 'pga_supply.inc'}",
         f".include {ROOT / 'benches' / 'pga_load.inc'}",
-        f"vphi1  phi1  0 pwl({clock(rises1, [PHASE] * len(rises1), vdd)})",
+        f"vphi1  phi1  0 pwl({clock(rises1, [PHASE] * len(rises1), vdd, starts_high=True)})",
         "rphi1  phi1  phi1_r 100",
         f"vphi2  phi2  0 pwl({clock(rises2, widths2, vdd)})",
         "rphi2  phi2  phi2_r 100",

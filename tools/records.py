@@ -7,11 +7,21 @@ import argparse
 import re
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "records/hinro_records.toml"
+SIGNOFF = "signoff/hinro.toml"
 TARGET = ROOT / "doc" / "records.rst"
+TIMEOUT = 7200          # seconds for one command
+
+# Every transistor bench of the sign-off at its rows' corners, once on the
+# schematic core and once on the drawn and extracted core.
+CORNER_BENCHES = ["settle", "gain", "dcgain", "pm_diff", "pm_cmfb", "idd", "func", "startup"]
+MISMATCH_CORNER = "ss_000C_1v71"
+NETLISTS = [("schematic", ["--schematic"]), ("extracted", [])]
 
 RUNS = [
     ("pm_sweep", "tt_025C_1v80", "rswitch=0.01,100,300,1000", 0,
@@ -52,30 +62,33 @@ ROW = re.compile(r"^row (\w+), (.*?)(?: at \S+)?$")
 
 # ---- signoff output -----------------------------------------------------------
 
-def parse(text, bench):
+def parse(text, bench, by_corner=False):
     """Figures, row verdicts and failures that `signoff sim` printed for one bench.
 
     Returns (runs, rows, failures): runs is [(condition, {name: value})], rows
-    is [(row, verdict)], failures is [(condition, message)].
+    is [(row, verdict)], failures is [(condition, message)]. The condition is
+    the swept setting; with by_corner it starts with the corner.
     """
     runs, rows, failures = [], [], []
     for line in text.splitlines():
         spread = MISMATCH.match(line)
         if spread and spread[1] == bench:
+            condition = f"{spread[2]} mismatch" if by_corner else "mismatch"
             items = [SPREAD.match(item) for item in re.split(r", (?=\w+=)", spread[3])]
             if all(items):
-                runs.append(("mismatch", {match[1]: f"{match[2]} to {match[3]}" for match in items}))
+                runs.append((condition, {match[1]: f"{match[2]} to {match[3]}" for match in items}))
             else:
-                failures.append(("mismatch", spread[3]))
+                failures.append((condition, spread[3]))
             continue
         result = RESULT.match(line)
         if result and result[1] == bench:
+            condition = " ".join(part for part in (result[2] * by_corner, result[3] or "") if part)
             items = result[4].split(", ")
             figures = [FIGURE.match(item) for item in items]
             if all(figures):
-                runs.append((result[3] or "", {match[1]: match[2] for match in figures}))
+                runs.append((condition, {match[1]: match[2] for match in figures}))
             else:
-                failures.append((result[3] or "", result[4]))
+                failures.append((condition, result[4]))
             continue
         row = ROW.match(line)
         if row:
@@ -85,24 +98,58 @@ def parse(text, bench):
     return runs, rows, failures
 
 
-def run(bench, corner, at, out, samples=0):
-    """The command as typed and what it printed."""
-    folder = Path(out) / f"{bench}_{corner}_{samples}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
-               "-j", str(min(samples, 4) or 1), "--out", str(folder)]
-    if at:
-        command += ["--at", at]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
-    return " ".join(command), done.stdout + done.stderr
+class Runner:
+    """Runs signoff commands on threads, at most `cores` cores at a time, in the order given."""
+
+    def __init__(self, cores, out):
+        self.cores, self.out = cores, Path(out)
+        self.free = cores
+        self.queue = []
+        self.done = {}
+        self.turn = threading.Condition()
+        self.threads = []
+
+    def add(self, key, arguments, cores):
+        """Queue `signoff sim ARGUMENTS -j CORES --out FOLDER` under key."""
+        cores = min(cores, self.cores)
+        command = ["signoff", "sim"] + arguments + ["-j", str(cores), "--out", str(self.out / key)]
+        self.queue.append(key)
+        thread = threading.Thread(target=self._run, args=(key, command, cores))
+        self.threads.append(thread)
+        thread.start()
+
+    def _run(self, key, command, cores):
+        with self.turn:
+            self.turn.wait_for(lambda: self.queue[0] == key and self.free >= cores)
+            self.queue.pop(0)
+            self.free -= cores
+            self.turn.notify_all()
+        start = time.monotonic()
+        try:
+            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+            output = done.stdout + done.stderr
+        except subprocess.TimeoutExpired:
+            output = f"records.py: the command had not finished after {TIMEOUT} s"
+        seconds = time.monotonic() - start
+        with self.turn:
+            self.free += cores
+            self.done[key] = (" ".join(command), output, seconds, cores)
+            self.turn.notify_all()
+
+    def wait(self):
+        for thread in self.threads:
+            thread.join()
+        return self.done
 
 
-def results(bench, corner, at, out, samples=0):
-    """The command and its parsed output; output with no result of the bench is a failure."""
-    command, output = run(bench, corner, at, out, samples)
+def results(done, key, bench, by_corner=False):
+    """The command, its parsed output, seconds and cores; output with no result of the bench is a failure."""
+    command, output, seconds, cores = done[key]
     try:
-        return command, parse(output, bench)
+        parsed = parse(output, bench, by_corner)
     except ValueError as problem:
-        return command, ([], [], [("", f"{problem}: {output.strip()[:300]}")])
+        parsed = ([], [], [("", f"{problem}: {output.strip()[:300]}")])
+    return command, parsed, seconds, cores
 
 
 # ---- reStructuredText ---------------------------------------------------------
@@ -132,19 +179,61 @@ def section(title, character):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the recorded benches and write doc/records.rst.")
     parser.add_argument("--out", default=str(ROOT / "build" / "records"), help="folder for the runs")
+    parser.add_argument("--cores", type=int, default=7, help="cores for all runs together")
     args = parser.parse_args(argv)
+    runner = Runner(args.cores, args.out)
     failed = []
+
+    # The mismatch runs first, as they are the longest.
+    for netlist, flag in NETLISTS:
+        runner.add(f"mismatch_{netlist}", [SIGNOFF, "settle", "--corner", MISMATCH_CORNER,
+                                           "--samples", "30"] + flag, 4)
+    for number, (bench, corner, at, samples, _) in enumerate(RUNS):
+        arguments = [CONFIG, bench, "--corner", corner, "--samples", str(samples)]
+        runner.add(f"run{number}_{bench}_{corner}", arguments + (["--at", at] if at else []), min(samples, 4) or 1)
+    for bench in CORNER_BENCHES:
+        for netlist, flag in NETLISTS:
+            runner.add(f"{bench}_{netlist}", [SIGNOFF, bench, "--samples", "0"] + flag, 4)
+    for corner, _ in CROSSINGS:
+        for _, bench in CROSSING_BENCHES:
+            runner.add(f"crossing_{bench}_{corner}", [CONFIG, bench, "--corner", corner, "--samples", "0"], 1)
+    done = runner.wait()
+    times = []
 
     text = ["=================", "Hinro run records", "=================", "",
             "This file is written by tools/records.py (``make records``), which runs each",
-            "bench below through the sign-off's simulation of the schematic. The runs take",
-            "too long or are too narrow for CI, so their results are kept here. Every",
-            "figure is from the schematic.", ""]
+            "bench below through the sign-off's simulation (``signoff sim``), several",
+            f"commands at once on at most {args.cores} cores in all. Unless a run says",
+            "otherwise, the OTA core is simulated as drawn and extracted",
+            "(build/layout/hinro_core.mag, wiring capacitance) and the other cells from",
+            "their SPICE netlists. The runs take too long or are too narrow for CI, so",
+            "their results are kept here. A run that failed is listed with its message.", ""]
 
-    for number, (bench, corner, at, samples, about) in enumerate(RUNS, 1):
-        command, (runs, rows, failures) = results(bench, corner, at, args.out, samples)
-        text += section(f"{number}. {bench} at {corner}" + (f", {samples} seeds" if samples else ""), "=")
-        text += [about, "The run was ``" + command + "``.", ""]
+    text += section("1. Schematic and extracted core at the four corners", "=")
+    text += ["Each bench of the sign-off runs at its rows' corners twice: with the core's",
+             "schematic (``--schematic``) and with the extracted core, as CI runs it. The",
+             f"mismatch rows are 30 seeds of settle at {MISMATCH_CORNER}, each time on both",
+             "netlists. Each table gives the figures the bench printed and what the",
+             "sign-off found against the locked rows.", ""]
+    for index, bench in enumerate(["mismatch"] + CORNER_BENCHES, 1):
+        text += section(f"1.{index} {bench}", "-")
+        for netlist, _ in NETLISTS:
+            key = f"{bench}_{netlist}"
+            command, (runs, rows, failures), seconds, cores = results(done, key, "settle" if bench == "mismatch"
+                                                                     else bench, by_corner=True)
+            times.append((bench, netlist, seconds, cores))
+            text += [f"{netlist.capitalize()}: ``{command}``, {seconds:.0f} s on {cores} cores.", ""]
+            if runs:
+                text += figure_table(runs) + [""]
+            text += [f"- {row}: {verdict}" for row, verdict in rows] + [""]
+            for condition, message in failures:
+                text += [f"The run {condition or 'itself'} failed: {message}", ""]
+                failed.append(command)
+
+    for number, (bench, corner, at, samples, about) in enumerate(RUNS):
+        command, (runs, rows, failures), seconds, cores = results(done, f"run{number}_{bench}_{corner}", bench)
+        text += section(f"{number + 2}. {bench} at {corner}" + (f", {samples} seeds" if samples else ""), "=")
+        text += [about, f"The run was ``{command}``, {seconds:.0f} s on {cores} cores.", ""]
         if runs:
             text += figure_table(runs) + [""]
         if samples:
@@ -153,19 +242,18 @@ def main(argv=None):
             text += [f"The run {condition or 'itself'} failed: {message}", ""]
             failed.append(command)
 
-    number = len(RUNS) + 1
+    number = len(RUNS) + 2
     text += section(f"{number}. Crossings", "=")
     text += ["Each block's shortest bench is run once at each crossing of the",
              "specification's ranges that the four sign-off corners leave out. Each table",
-             "gives the figures and what the sign-off found against the locked rows. A run",
-             "that failed is listed with its message.", ""]
+             "gives the figures and what the sign-off found against the locked rows.", ""]
     for index, (corner, about) in enumerate(CROSSINGS, 1):
         text += section(f"{number}.{index} {corner}", "-")
         text += [about + " The runs were:", ""]
         body = []
         for block, bench in CROSSING_BENCHES:
-            command, (runs, rows, failures) = results(bench, corner, None, args.out)
-            text.append(f"- ``{command}``")
+            command, (runs, rows, failures), seconds, _ = results(done, f"crossing_{bench}_{corner}", bench)
+            text.append(f"- ``{command}``, {seconds:.0f} s")
             figures = ", ".join(f"{name} {value}" for name, value in runs[0][1].items()) if runs else ""
             problems = "; ".join(f"failed: {message}" for _, message in failures)
             verdicts = "; ".join(f"{row} {verdict}" for row, verdict in rows) or "no locked row"
@@ -173,6 +261,14 @@ def main(argv=None):
             if failures:
                 failed.append(command)
         text += [""] + list_table(["Block", "Bench", "Figures", "Locked rows"], body) + [""]
+
+    text += section(f"{number + 1}. Bench times", "=")
+    text += ["Wall time of each bench of section 1 at its rows' corners, each corner or",
+             "seed one ngspice process on one core, with other records runs sharing the",
+             "machine. A time is that of the whole command, netlisting included.", ""]
+    text += list_table(["Bench", "Core", "Seconds", "Cores"],
+                       [[bench, netlist, f"{seconds:.0f}", str(cores)] for bench, netlist, seconds, cores in times])
+    text.append("")
 
     TARGET.write_text("\n".join(text))
     for command in failed:
