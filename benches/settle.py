@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
@@ -198,7 +200,32 @@ def run(vdd, devices, folder):
         least = min(range(len(each)), key=each.__getitem__)
         margins.append(each[least])
         print(f"margin {each[least]:8.2f} mV  {role:9s}  {name}  at {instants[least] * 1e9:.1f} ns")
+    slewing(params, starts, periods, devices)
     return settling.worst(errors), settling.worst(margins, larger_is_worse=False), settling.worst(lows, larger_is_worse=False)
+
+
+def slewing(params, starts, periods, devices):
+    """Log each role's least margin in the first 40 ns of every judged phi2.
+
+    Both pairs are steered while the output slews, so no row reads these
+    instants (DR-7); the joined hold units move the summing nodes' CM there,
+    which takes headroom from the tails, so the log shows it.
+    """
+    time = params["time"]
+    for role in dict.fromkeys(devices.values()):
+        least, where, name = None, None, None
+        for device in (device for device, each in devices.items() if each == role):
+            vds, vdsat = np.abs(params[f"{device}_vds"]), np.abs(params[f"{device}_vdsat"])
+            for start, period in zip(starts, periods):
+                window = (time >= start) & (time <= start + 40e-9)
+                if not period[4] or not window.any():
+                    continue
+                margin = (vds[window] - vdsat[window]) * 1e3
+                index = int(np.argmin(margin))
+                if least is None or margin[index] < least:
+                    least, where, name = float(margin[index]), float(time[window][index]), device
+        if least is not None:
+            print(f"slewing margin {least:8.2f} mV  {role:9s}  {name}  at {where * 1e9:.1f} ns")
 
 
 def main():

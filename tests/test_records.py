@@ -89,3 +89,18 @@ def test_garbled_mismatch_line_is_a_failure():
     runs, _, failures = parse("records_mismatch_garbled.txt", "settle")
     assert runs == []
     assert failures and failures[0][0] == "mismatch"
+
+
+# ---- runs at several corners ----------------------------------------------------
+
+def test_corners_become_conditions():
+    runs, rows, failures = records.parse((CASES / "records_corners.txt").read_text(), "dcgain", by_corner=True)
+    assert [condition for condition, _ in runs] == ["tt_025C_1v80", "ss_085C_1v71", "ff_000C_1v89", "ss_000C_1v71"]
+    assert runs[1][1]["a_swing_db"] == "65.02"
+    assert rows[0][0] == "dc_gain" and "4 values" in rows[0][1]
+    assert failures == []
+
+
+def test_corner_of_a_mismatch_run_is_kept():
+    runs, _, _ = records.parse((CASES / "records_mismatch.txt").read_text(), "settle", by_corner=True)
+    assert runs[0][0] == "ss_085C_1v71 mismatch"

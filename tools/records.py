@@ -18,8 +18,12 @@ TARGET = ROOT / "doc" / "records.rst"
 TIMEOUT = 7200          # seconds for one command
 
 # Every transistor bench of the sign-off at its rows' corners, once on the
-# schematic core and once on the drawn and extracted core.
-CORNER_BENCHES = ["settle", "gain", "dcgain", "pm_diff", "pm_cmfb", "idd", "func", "startup"]
+# schematic core and once on the drawn and extracted core; cp, which no row
+# reads, and idd, whose row is at tt_025C_1v80 alone, at the four sign-off
+# corners.
+CORNER_BENCHES = ["settle", "gain", "dcgain", "pm_diff", "pm_cmfb", "idd", "func", "startup", "cp"]
+SIGNOFF_CORNERS = "tt_025C_1v80,ss_085C_1v71,ff_000C_1v89,ss_000C_1v71"
+CORNERS_OF = {"cp": ["--corner", SIGNOFF_CORNERS], "idd": ["--corner", SIGNOFF_CORNERS]}
 MISMATCH_CORNER = "ss_000C_1v71"
 NETLISTS = [("schematic", ["--schematic"]), ("extracted", [])]
 
@@ -103,6 +107,7 @@ class Runner:
 
     def __init__(self, cores, out):
         self.cores, self.out = cores, Path(out)
+        self.out.mkdir(parents=True, exist_ok=True)
         self.free = cores
         self.queue = []
         self.done = {}
@@ -131,6 +136,7 @@ class Runner:
         except subprocess.TimeoutExpired:
             output = f"records.py: the command had not finished after {TIMEOUT} s"
         seconds = time.monotonic() - start
+        (self.out / f"{key}.log").write_text(output)
         with self.turn:
             self.free += cores
             self.done[key] = (" ".join(command), output, seconds, cores)
@@ -184,19 +190,20 @@ def main(argv=None):
     runner = Runner(args.cores, args.out)
     failed = []
 
-    # The mismatch runs first, as they are the longest.
+    # The mismatch runs first, as they are the longest, with the one-core runs
+    # beside them and the four-corner runs after.
     for netlist, flag in NETLISTS:
         runner.add(f"mismatch_{netlist}", [SIGNOFF, "settle", "--corner", MISMATCH_CORNER,
-                                           "--samples", "30"] + flag, 4)
+                                           "--samples", "30"] + flag, 3)
     for number, (bench, corner, at, samples, _) in enumerate(RUNS):
         arguments = [CONFIG, bench, "--corner", corner, "--samples", str(samples)]
-        runner.add(f"run{number}_{bench}_{corner}", arguments + (["--at", at] if at else []), min(samples, 4) or 1)
-    for bench in CORNER_BENCHES:
-        for netlist, flag in NETLISTS:
-            runner.add(f"{bench}_{netlist}", [SIGNOFF, bench, "--samples", "0"] + flag, 4)
+        runner.add(f"run{number}_{bench}_{corner}", arguments + (["--at", at] if at else []), min(samples, 3) or 1)
     for corner, _ in CROSSINGS:
         for _, bench in CROSSING_BENCHES:
             runner.add(f"crossing_{bench}_{corner}", [CONFIG, bench, "--corner", corner, "--samples", "0"], 1)
+    for bench in CORNER_BENCHES:
+        for netlist, flag in NETLISTS:
+            runner.add(f"{bench}_{netlist}", [SIGNOFF, bench, "--samples", "0"] + CORNERS_OF.get(bench, []) + flag, 4)
     done = runner.wait()
     times = []
 
@@ -211,7 +218,8 @@ def main(argv=None):
 
     text += section("1. Schematic and extracted core at the four corners", "=")
     text += ["Each bench of the sign-off runs at its rows' corners twice: with the core's",
-             "schematic (``--schematic``) and with the extracted core, as CI runs it. The",
+             "schematic (``--schematic``) and with the extracted core, as CI runs it; cp,",
+             "which no row reads, and idd run at the four sign-off corners. The",
              f"mismatch rows are 30 seeds of settle at {MISMATCH_CORNER}, each time on both",
              "netlists. Each table gives the figures the bench printed and what the",
              "sign-off found against the locked rows.", ""]
