@@ -104,3 +104,25 @@ def test_corners_become_conditions():
 def test_corner_of_a_mismatch_run_is_kept():
     runs, _, _ = records.parse((CASES / "records_mismatch.txt").read_text(), "settle", by_corner=True)
     assert runs[0][0] == "ss_085C_1v71 mismatch"
+
+
+# ---- side-by-side table -------------------------------------------------------
+
+def test_limits_are_the_locked_rows():
+    limits = records.limits_of()
+    assert limits[("settle.err_pct", False)] == ("settle_g4", "at most 0.1 %")
+    assert limits[("settle.sat_margin_mv", True)] == ("mc_saturation", "at least 0 mV")
+
+
+def test_table_pairs_schematic_and_extracted():
+    corner_runs = {
+        ("dcgain", "schematic", "tt_025C_1v80"): {"a0_db": "70.91"},
+        ("dcgain", "extracted", "tt_025C_1v80"): {"a0_db": "70.25"},
+        ("mismatch", "extracted", "ss_000C_1v71 mismatch"): {"sat_margin_mv": "81.732 to 94.352"},
+    }
+    lines = records.corner_table(corner_runs, corners=["tt_025C_1v80", "ss_000C_1v71"],
+                                 limits={("dcgain.a0_db", False): ("dc_gain", "at least 60 dB")})
+    text = "\n".join(lines)
+    assert "dcgain.a0_db (dc_gain)" in text and "at least 60 dB" in text
+    assert "     - 70.91 / 70.25" in lines
+    assert "     - - / 81.73 to 94.35" in lines

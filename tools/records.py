@@ -4,17 +4,21 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import re
 import subprocess
 import sys
 import threading
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "records/hinro_records.toml"
 SIGNOFF = "signoff/hinro.toml"
 TARGET = ROOT / "doc" / "records.rst"
+TABLE = ROOT / "doc" / "corners.rst"
+LIMITS = ROOT / "signoff" / "hinro.limits.toml"
 TIMEOUT = 7200          # seconds for one command
 
 # Every transistor bench of the sign-off at its rows' corners, once on the
@@ -103,10 +107,15 @@ def parse(text, bench, by_corner=False):
 
 
 class Runner:
-    """Runs signoff commands on threads, at most `cores` cores at a time, in the order given."""
+    """Runs signoff commands on threads, at most `cores` cores at a time, in the order given.
 
-    def __init__(self, cores, out):
-        self.cores, self.out = cores, Path(out)
+    Each command leaves KEY.log (its output) and KEY.json (command, seconds,
+    cores) in the output folder. With reuse, those files stand in for the
+    runs, and a missing one is an error.
+    """
+
+    def __init__(self, cores, out, reuse=False):
+        self.cores, self.out, self.reuse = cores, Path(out), reuse
         self.out.mkdir(parents=True, exist_ok=True)
         self.free = cores
         self.queue = []
@@ -118,6 +127,10 @@ class Runner:
         """Queue `signoff sim ARGUMENTS -j CORES --out FOLDER` under key."""
         cores = min(cores, self.cores)
         command = ["signoff", "sim"] + arguments + ["-j", str(cores), "--out", str(self.out / key)]
+        if self.reuse:
+            run = json.loads((self.out / f"{key}.json").read_text())
+            self.done[key] = (run["command"], (self.out / f"{key}.log").read_text(), run["seconds"], run["cores"])
+            return
         self.queue.append(key)
         thread = threading.Thread(target=self._run, args=(key, command, cores))
         self.threads.append(thread)
@@ -137,6 +150,8 @@ class Runner:
             output = f"records.py: the command had not finished after {TIMEOUT} s"
         seconds = time.monotonic() - start
         (self.out / f"{key}.log").write_text(output)
+        (self.out / f"{key}.json").write_text(json.dumps({"command": " ".join(command), "seconds": seconds,
+                                                          "cores": cores}))
         with self.turn:
             self.free += cores
             self.done[key] = (" ".join(command), output, seconds, cores)
@@ -180,14 +195,61 @@ def section(title, character):
     return [title, character * len(title), ""]
 
 
+def limits_of(path=LIMITS):
+    """{(bench.figure, mismatch): (row, bound)} of the locked rows, bound as text such as 'at most 0.1 %'."""
+    found = {}
+    for row in tomllib.loads(Path(path).read_text())["spec"]:
+        bound = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+        found.setdefault((row["figure"], "samples" in row), (row["name"], f"{bound} {row.get('unit', '')}".strip()))
+    return found
+
+
+def corner_table(corner_runs, corners=SIGNOFF_CORNERS.split(","), limits=None):
+    """Schematic / extracted figures of every bench at every corner, one row a figure.
+
+    corner_runs maps (bench, netlist, condition) to {figure: value}; the
+    mismatch runs are under the bench "mismatch" with the condition
+    "CORNER mismatch" and figures of settle.
+    """
+    limits = limits_of() if limits is None else limits
+    body = []
+    for bench in ["mismatch"] + CORNER_BENCHES:
+        mismatch = bench == "mismatch"
+        names = []
+        for (each, _, _), figures in corner_runs.items():
+            if each == bench:
+                names += [name for name in figures if name not in names]
+        for name in names:
+            figure = f"settle.{name}" if mismatch else f"{bench}.{name}"
+            row, bound = limits.get((figure, mismatch), ("", ""))
+            label = figure + (", 30 seeds" if mismatch else "") + (f" ({row})" if row else "")
+            cells = []
+            for corner in corners:
+                condition = f"{corner} mismatch" if mismatch else corner
+                values = [corner_runs.get((bench, netlist, condition), {}).get(name) for netlist, _ in NETLISTS]
+                cells.append(" / ".join(short(value) for value in values) if any(values) else "")
+            body.append([label, bound, *cells])
+    return ([".. This table is written by tools/records.py (make records) from the runs",
+             ".. of doc/records.rst section 1. Each cell is schematic / extracted.", ""]
+            + list_table(["Figure", "Limit", *corners], body))
+
+
+def short(value):
+    """A printed figure to four significant digits; a spread 'a to b' each; a missing one as a dash."""
+    if value is None:
+        return "-"
+    return " to ".join(f"{float(part):.4g}" for part in value.split(" to "))
+
+
 # ---- main ---------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the recorded benches and write doc/records.rst.")
     parser.add_argument("--out", default=str(ROOT / "build" / "records"), help="folder for the runs")
     parser.add_argument("--cores", type=int, default=7, help="cores for all runs together")
+    parser.add_argument("--reuse", action="store_true", help="write the files from the runs already in --out")
     args = parser.parse_args(argv)
-    runner = Runner(args.cores, args.out)
+    runner = Runner(args.cores, args.out, args.reuse)
     failed = []
 
     # The mismatch runs first, as they are the longest, with the one-core runs
@@ -216,6 +278,7 @@ def main(argv=None):
             "their SPICE netlists. The runs take too long or are too narrow for CI, so",
             "their results are kept here. A run that failed is listed with its message.", ""]
 
+    corner_runs = {}
     text += section("1. Schematic and extracted core at the four corners", "=")
     text += ["Each bench of the sign-off runs at its rows' corners twice: with the core's",
              "schematic (``--schematic``) and with the extracted core, as CI runs it; cp,",
@@ -230,6 +293,8 @@ def main(argv=None):
             command, (runs, rows, failures), seconds, cores = results(done, key, "settle" if bench == "mismatch"
                                                                      else bench, by_corner=True)
             times.append((bench, netlist, seconds, cores))
+            for condition, figures in runs:
+                corner_runs[(bench, netlist, condition)] = figures
             text += [f"{netlist.capitalize()}: ``{command}``, {seconds:.0f} s on {cores} cores.", ""]
             if runs:
                 text += figure_table(runs) + [""]
@@ -279,6 +344,7 @@ def main(argv=None):
     text.append("")
 
     TARGET.write_text("\n".join(text))
+    TABLE.write_text("\n".join(corner_table(corner_runs)) + "\n")
     for command in failed:
         print(f"records.py: failed: {command}", file=sys.stderr)
     return 1 if failed else 0
