@@ -166,8 +166,10 @@ end
 
 * ---- clocked run, levels 40 ns into the last phi2 ----
 * Six periods bring every level to within 40 uV of its steady value at
-* tt_025C_1v80, ss_000C_1v71 and ff_000C_1v89.
-tran 0.2n 590n
+* tt_025C_1v80, ss_000C_1v71 and ff_000C_1v89. Steps of at most 0.1 ns: with
+* ngspice's own first step, dcgain on the extracted core at ff, 0 C, 1.89 V
+* with high passives stopped on "Timestep too small" 10 ps into the run.
+tran 0.2n 590n 0 0.1n
 let last = length(time) - 1
 let clocked_cm = (v(outp)[last] + v(outn)[last])/2
 echo "clocked output CM 40 ns into phi2: $&clocked_cm V"

@@ -111,7 +111,7 @@ class Runner:
 
     Each command leaves KEY.log (its output) and KEY.json (command, seconds,
     cores) in the output folder. With reuse, those files stand in for the
-    runs, and a missing one is an error.
+    runs that left them, and only the others are run.
     """
 
     def __init__(self, cores, out, reuse=False):
@@ -127,7 +127,7 @@ class Runner:
         """Queue `signoff sim ARGUMENTS -j CORES --out FOLDER` under key."""
         cores = min(cores, self.cores)
         command = ["signoff", "sim"] + arguments + ["-j", str(cores), "--out", str(self.out / key)]
-        if self.reuse:
+        if self.reuse and (self.out / f"{key}.json").exists():
             run = json.loads((self.out / f"{key}.json").read_text())
             self.done[key] = (run["command"], (self.out / f"{key}.log").read_text(), run["seconds"], run["cores"])
             return
@@ -247,7 +247,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the recorded benches and write doc/records.rst.")
     parser.add_argument("--out", default=str(ROOT / "build" / "records"), help="folder for the runs")
     parser.add_argument("--cores", type=int, default=7, help="cores for all runs together")
-    parser.add_argument("--reuse", action="store_true", help="write the files from the runs already in --out")
+    parser.add_argument("--reuse", action="store_true", help="take the runs already in --out and run only the missing ones")
     args = parser.parse_args(argv)
     runner = Runner(args.cores, args.out, args.reuse)
     failed = []
