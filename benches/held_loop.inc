@@ -57,12 +57,13 @@ izn 0 sumn dc 0 ac 0
 * ============================================================================
 
 * Each path is 1 GH in series with a fixed source set to the node's level.
-* The paths close through 1 GOhm for two phase-1 operating points, where no
-* node floats, the second with the sources at the first one's levels so that
-* those resistors carry no current, and then through 1 Ohm, so they carry no
-* current in the clocked run either. A clocked run with the paths left open
-* stopped on its first step, and one operating point alone left about 1 nA in
-* each path.
+* The paths stay at 1 GOhm for two phase-1 operating points, where no node
+* floats, the second with the sources at the first one's levels so that those
+* resistors carry no current, and for the clocked run, where 1 GH and 1 GOhm
+* let less than 50 pA through. After it the sources take the clocked levels
+* and the paths close through 1 Ohm. One operating point alone left about
+* 1 nA in each path, and paths closed through 1 Ohm for the clocked run
+* stopped it on its first steps at some corners.
 
 * ---- summing nodes, which are also the core's inputs ----
 Lsump   sump      dc_sump   1g
@@ -138,6 +139,27 @@ while pass < 2
   let pass = pass + 1
 end
 
+* ---- clocked run, levels 40 ns into the last phi2 ----
+* Six periods bring every level to within 40 uV of its steady value at
+* tt_025C_1v80, ss_000C_1v71 and ff_000C_1v89. With the paths closed, or with
+* ngspice's own largest step, dcgain on the extracted core stopped on
+* "Timestep too small" at ff_000C_1v89 within 10 ps of the start; with the
+* paths open through 1 GOhm and steps of at most 0.1 ns it runs.
+tran 0.2n 590n 0 0.1n
+let last = length(time) - 1
+let clocked_cm = (v(outp)[last] + v(outn)[last])/2
+echo "clocked output CM 40 ns into phi2: $&clocked_cm V"
+alter vsump dc = v(sump)[last]
+alter vsumn dc = v(sumn)[last]
+alter vgatep dc = v(xcore.xota.pgp)[last]
+alter vgaten dc = v(xcore.xota.pgn)[last]
+alter vsensep dc = v(outp)[last] - v(xcore.cmc)[last]
+alter vsensen dc = v(outn)[last] - v(xcore.cmc)[last]
+alter vhold4 dc = v(xsamp.bottom_p0b)[last]
+alter vhold3 dc = v(xsamp.bottom_p3)[last]
+alter vhold2 dc = v(xsamp.bottom_p2)[last]
+alter vhold1 dc = v(xsamp.bottom_p1)[last]
+
 * ---- paths closed ----
 let half_supply = @vsupply[dc]/2
 let holds4 = @vflip4[dc] lt half_supply
@@ -163,26 +185,6 @@ end
 if holds1
   alter rhold1 = 1
 end
-
-* ---- clocked run, levels 40 ns into the last phi2 ----
-* Six periods bring every level to within 40 uV of its steady value at
-* tt_025C_1v80, ss_000C_1v71 and ff_000C_1v89. Steps of at most 0.1 ns: with
-* ngspice's own first step, dcgain on the extracted core at ff, 0 C, 1.89 V
-* with high passives stopped on "Timestep too small" 10 ps into the run.
-tran 0.2n 590n 0 0.1n
-let last = length(time) - 1
-let clocked_cm = (v(outp)[last] + v(outn)[last])/2
-echo "clocked output CM 40 ns into phi2: $&clocked_cm V"
-alter vsump dc = v(sump)[last]
-alter vsumn dc = v(sumn)[last]
-alter vgatep dc = v(xcore.xota.pgp)[last]
-alter vgaten dc = v(xcore.xota.pgn)[last]
-alter vsensep dc = v(outp)[last] - v(xcore.cmc)[last]
-alter vsensen dc = v(outn)[last] - v(xcore.cmc)[last]
-alter vhold4 dc = v(xsamp.bottom_p0b)[last]
-alter vhold3 dc = v(xsamp.bottom_p3)[last]
-alter vhold2 dc = v(xsamp.bottom_p2)[last]
-alter vhold1 dc = v(xsamp.bottom_p1)[last]
 
 * ---- clocks held in phi2 ----
 * A 1 s period keeps the held pulses from placing breakpoints in a later
