@@ -59,11 +59,15 @@ izn 0 sumn dc 0 ac 0
 * Each path is 1 GH in series with a fixed source set to the node's level.
 * The paths stay at 1 GOhm for two phase-1 operating points, where no node
 * floats, the second with the sources at the first one's levels so that those
-* resistors carry no current, and for the clocked run, where 1 GH and 1 GOhm
-* let less than 50 pA through. After it the sources take the clocked levels
-* and the paths close through 1 Ohm. One operating point alone left about
-* 1 nA in each path, and paths closed through 1 Ohm for the clocked run
-* stopped it on its first steps at some corners.
+* resistors carry no current, and for the clocked run, where 1 GOhm lets
+* less than 50 pA through. For that run the inductors are 1 uH, because
+* 1 GH over a sub-picosecond first step left the matrix so ill-conditioned
+* that the run stopped on "Timestep too small", mostly within 10 ps of its
+* start, at some corners (paths closed or open, with or without the shunt
+* below). After it the
+* inductors are 1 GH again, the sources take the clocked levels and the paths
+* close through 1 Ohm. One operating point alone left about 1 nA in each
+* path.
 
 * ---- summing nodes, which are also the core's inputs ----
 Lsump   sump      dc_sump   1g
@@ -141,11 +145,14 @@ end
 
 * ---- clocked run, levels 40 ns into the last phi2 ----
 * Six periods bring every level to within 40 uV of its steady value at
-* tt_025C_1v80, ss_000C_1v71 and ff_000C_1v89. With the paths closed, or with
-* ngspice's own largest step, dcgain on the extracted core stopped on
-* "Timestep too small" at ff_000C_1v89 within 10 ps of the start; with the
-* paths open through 1 GOhm and steps of at most 0.1 ns it runs.
+* tt_025C_1v80, ss_000C_1v71 and ff_000C_1v89. Steps are held to 0.1 ns.
+foreach path lsump lsumn lgatep lgaten lsensep lsensen lhold4 lhold3 lhold2 lhold1
+  alter $path = 1u
+end
 tran 0.2n 590n 0 0.1n
+foreach path lsump lsumn lgatep lgaten lsensep lsensen lhold4 lhold3 lhold2 lhold1
+  alter $path = 1g
+end
 let last = length(time) - 1
 let clocked_cm = (v(outp)[last] + v(outn)[last])/2
 echo "clocked output CM 40 ns into phi2: $&clocked_cm V"
