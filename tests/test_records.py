@@ -126,3 +126,7 @@ def test_table_pairs_schematic_and_extracted():
     assert "dcgain.a0_db (dc_gain)" in text and "at least 60 dB" in text
     assert "     - 70.91 / 70.25" in lines
     assert "     - - / 81.73 to 94.35" in lines
+
+
+def test_rows_of_one_figure_are_named_together():
+    assert records.limits_of()[("func.err_pct", False)] == ("function_tt, function", "at most 1.5 %")

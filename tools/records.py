@@ -196,11 +196,17 @@ def section(title, character):
 
 
 def limits_of(path=LIMITS):
-    """{(bench.figure, mismatch): (row, bound)} of the locked rows, bound as text such as 'at most 0.1 %'."""
+    """{(bench.figure, mismatch): (rows, bound)} of the locked rows, bound as text such as 'at most 0.1 %'.
+
+    Rows that read one figure, such as function_tt and function, are named
+    together; their bounds are the same.
+    """
     found = {}
     for row in tomllib.loads(Path(path).read_text())["spec"]:
         bound = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
-        found.setdefault((row["figure"], "samples" in row), (row["name"], f"{bound} {row.get('unit', '')}".strip()))
+        key = (row["figure"], "samples" in row)
+        names = found[key][0] + ", " if key in found else ""
+        found[key] = (names + row["name"], f"{bound} {row.get('unit', '')}".strip())
     return found
 
 
@@ -276,7 +282,11 @@ def main(argv=None):
             "otherwise, the OTA core is simulated as drawn and extracted",
             "(build/layout/hinro_core.mag, wiring capacitance) and the other cells from",
             "their SPICE netlists. The runs take too long or are too narrow for CI, so",
-            "their results are kept here. A run that failed is listed with its message.", ""]
+            "their results are kept here. A run that failed is listed with its message.",
+            "The sign-off's row lines read \"met on the schematic\" for every run here;",
+            "the cells each run took from their netlists are those its last line names",
+            "(\"Schematic of ...\"), and in the runs of the extracted core hinro_core is",
+            "not among them.", ""]
 
     corner_runs = {}
     text += section("1. Schematic and extracted core at the four corners", "=")
