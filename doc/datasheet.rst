@@ -108,118 +108,73 @@ fifth phi1 rise.
 4. Electrical characteristics
 =============================
 
-The figures below are from one run of ``signoff run signoff/hinro.toml`` on
-this revision. Every block is simulated from its schematic with estimated
-wire and MIM bottom-plate loads, since no layout is drawn yet. The limits are
-those of the specification.
+The figures below are from doc/records.rst section 1, where ``make records``
+ran every bench of the sign-off at its rows' corners twice on this revision:
+once with the core's schematic (``signoff sim ... --schematic``) and once with
+the core as drawn in Magic and extracted with its wiring capacitance, which is
+what ``signoff run signoff/hinro.toml`` judges. The sampling network, clock
+generator and controller are simulated from their netlists in both, the first
+two with their estimated wire and bottom-plate loads. The limits are those of
+the specification. Each cell gives schematic / extracted.
 
-.. list-table::
-   :header-rows: 1
+The figures named after a row are judged by it: the row's limit holds at
+every corner, and the mismatch rows in every one of 30 seeds at
+ss_000C_1v71. The other figures are printed beside them. A dash is a figure
+that one netlist's run did not print.
 
-   * - Figure
-     - Limit
-     - tt_025C_1v80
-     - ss_085C_1v71
-     - ff_000C_1v89
-     - ss_000C_1v71
-   * - Settling error, 40 to 47 ns, gain 4 (%)
-     - 0.1
-     - 0.00086
-     - 0.0038
-     - 0.00067
-     - 0.0018
-   * - Gain error at gain 4 (%)
-     - 1
-     - 0.30
-     - 0.40
-     - 0.33
-     - 0.26
-   * - Gain at gain 4
-     -
-     - 3.9881
-     - 3.9839
-     - 3.9868
-     - 3.9895
-   * - Open-loop DC gain (dB)
-     - 60
-     - 68.7
-     - 67.8
-     - 68.4
-     - 69.4
-   * - Least gain over +-0.2 V per side (dB)
-     -
-     - 66.9
-     - 61.6
-     - 67.3
-     - 67.6
-   * - Phase margin, gain 1 (deg)
-     - 60
-     - 83.9
-     - 87.5
-     - 81.7
-     - 88.9
-   * - Loop crossover, gain 1 (MHz)
-     -
-     - 203
-     - 185
-     - 215
-     - 230
-   * - CMFB phase margin (deg)
-     - 45
-     - 83.7
-     - 83.5
-     - 84.1
-     - 83.6
-   * - Function error, every gain (% FS)
-     - 1.5
-     - 0.18
-     - 0.24
-     - 0.22
-     - 0.15
-   * - Power-up error, 10th sample (% FS)
-     - 0.1
-     - 0.000006
-     - 0.00002
-     - 0.000002
-     - 0.000004
-   * - Least saturation margin of the OTA (mV)
-     - 0
-     - 74.7
-     - 26.0
-     - 45.8
-     - 71.9
-   * - Lowest output during the step (V)
-     -
-     - 0.642
-     - 0.661
-     - 0.612
-     - 0.653
-   * - Supply current (mA)
-     - 1.1
-     - 0.522
-     -
-     -
-     -
+.. include:: corners.rst
 
-In 30 mismatch seeds at ss_000C_1v71 the settling error is at most 0.0026 %
-and the least saturation margin is 23.3 mV. The controller's self-checking
-testbench finds no mismatch and no unknown output.
+In 30 mismatch seeds at ss_000C_1v71 the settling error is at most
+0.0016 / 0.0053 % and the least saturation margin is 77.8 / 81.7 mV. 30 seeds
+of the extracted core at ss_085C_1v71 and at ff_000C_1v89, outside the locked
+mismatch corner, keep every seed saturated (doc/records.rst sections 7 and
+8): the least margin is 57.2 mV at ss_085C_1v71 (an NMOS cascode at the low
+output) and 76.5 mV at ff_000C_1v89 (the NMOS tail), and the settling error
+is at most 0.0070 % and 0.0039 %. The controller's self-checking testbench
+finds no mismatch and no unknown output.
 
-Two figures are under the design targets while within the limits. The
-saturation margin is 26 mV at ss_085C_1v71 and 23.3 mV in the worst mismatch
-seed, against the 50 mV aimed at. At ss_000C_1v71 the phase-2 output common
-mode settles about 34 mV below vocm, against 3 mV at tt_025C_1v80.
+At the four corners the least saturation margin is 83.6 to 96.4 mV on the
+schematic and 84.5 to 98.2 mV on the extracted core (settle). The device that
+sets it is the NMOS tail at tt_025C_1v80 and ff_000C_1v89 and the NMOS input
+pair at ss_085C_1v71 and ss_000C_1v71, each 40 ns into a phi2, on both
+netlists.
+
+The output common mode 40 ns into phi2 is -3.7 to +2.2 mV from vocm on the
+schematic and -2.0 to +4.6 mV on the extracted core, at the four corners and
+the three input CMs (settle's log). The held benches' operating points are
+-0.7 to +0.8 / +1.1 to +2.7 mV from vocm, and the mean current into the vocm
+pin is -0.16 to +0.08 / -0.25 to +0.03 uA at the four corners (idd). The
+summing nodes carry 342 to 353 / 381 to 392 fF of parasitic capacitance (cp)
+against the 350 fF aimed at. This stands in signoff/pending, and it raises
+the rms kT/C noise by about 1 %.
+
+While the output slews, the joined hold units couple the summing nodes'
+common mode to the output's, which could take headroom from the tails inside
+the first 40 ns of phi2, where no margin is judged. settle logs each device's
+least margin there, role by role: the tails keep at least 89.6 mV on the extracted core at
+the four corners and 80.7 mV in 30 seeds at ss_000C_1v71. The schematic's
+outputs carry none of the extracted core's 119 fF of output wiring; on it the
+NMOS cascode of the falling side reaches -20.3 mV at tt_025C_1v80, -40.8 mV
+at ff_000C_1v89 and 0.0 mV at ss_000C_1v71 about 9 ns into phi2, while on the
+extracted core it keeps at least 87 mV.
+
+With mismatch, the servo's own offset moves the phase-2 output CM. In 30
+seeds of the extracted core it spans -9.1 to +12.5 mV at ss_000C_1v71, -11.8
+to +14.9 mV at ss_085C_1v71 and -12.8 to +18.3 mV at ff_000C_1v89, beyond
+the +-10 mV held at the corners in 2, 6 and 8 seeds. This stands in
+signoff/pending; the margins above are from the same runs.
 
 The step response and the loop gain at tt_025C_1v80 are plotted in
 doc/plots/settle.png and doc/plots/loop.png (``python3 tools/plots.py`` after
-the sign-off run). The phase margin against the converter switch resistance,
-the phase-1 common-mode kick and each block's shortest bench at three
-crossings of the specification's ranges are recorded in doc/records.rst.
+a sign-off run). The phase margin against the converter switch resistance,
+the phase-1 common-mode kick, the servo kick and each block's shortest bench
+at three crossings of the specification's ranges are recorded in
+doc/records.rst.
 
 Noise, SFDR and the model's agreement with the transistors are not measured,
 because the model is not built yet. Noise of the clocked circuit will be an
-estimate from .noise plus kT/C, because ngspice has no periodic noise
-analysis.
+estimate from .noise plus kT (Cs + Cp) / Cs^2, because ngspice has no periodic
+noise analysis.
 
 5. Blocks
 =========
@@ -235,27 +190,34 @@ come from the gm/Id and gm/gds sweep of doc/plots/gmid.png (``make gmid``).
      - Content
      - Current
    * - hinro_ota
-     - NMOS pair 64/0.4 at gm/Id 15 on a 400 uA tail, NMOS cascodes, PMOS
-       cascodes and loads with half of each load steered by cmc, PMOS pair
-       72/0.5 on a 140 uA tail (alpha 0.35) into the NMOS cascode sources,
-       Cc of 0.5 pF with its p1 restore switches, p1 output ties to vocm
+     - NMOS pair 64/0.4 at gm/Id 15 on a 400 uA tail (200/1), NMOS cascodes
+       144/0.75, PMOS cascodes and loads with half of each load steered by
+       cmc, PMOS pair 72/0.5 on a 140 uA tail (280/1, alpha 0.35) into the
+       NMOS cascode sources, Cc of 0.5 pF with its p1 restore switches and
+       their dummies, p1 output ties to vocm through 2.3 kOhm of res_high_po
      - about 0.41 mA
    * - hinro_cmfb
-     - 100 fF sense and 50 fF refresh MIM capacitors per side, cmc reset to
-       vcmb in p1, LVT switches
-     - none
+     - 250 fF sense and 50 fF refresh MIM capacitors per side, cmc reset to
+       vcmb in p1 with a half-size dummy, LVT switches; a servo that
+       integrates vcmb on 2 pF until the p1 ties carry no current (NMOS pair
+       8/2 on a 7 uA tail, PMOS mirror 6/1 with the loads' Vsg, its sense gate
+       on both outputs in p1 and on vocm in p2)
+     - about 7 uA
    * - hinro_bias
-     - mirrors from the 20 uA input in a feed-forward chain with no
-       zero-current state, vsum from an NMOS input-pair and tail replica,
-       vpcm from a PMOS replica, vcmb from a load replica, MIM decoupling
+     - mirrors at L 1 from the 20 uA input, vsum from an NMOS input-pair and
+       tail replica, vbnc from a cascode replica on an LVT follower of vsum,
+       vpcm from a PMOS replica, PMOS cascode and tail biases, MIM
+       decoupling on every bias line
      - about 0.1 mA
    * - hinro_core
-     - the three blocks above and 3.6 pF of vocm decoupling
+     - the three blocks above and 3.6 pF of vocm decoupling; drawn in Magic
+       (section 7)
      -
    * - hinro_samp
      - five units per side built from 125 fF MIM cells, LVT transmission
        gates sized for their on-resistance at ss_000C_1v71 (at most 0.9 kOhm
-       for a 250 fF unit), summing-node reset to vsum
+       for a 250 fF unit), summing-node reset to vsum, the hold units of both
+       sides joined in phi2
      - none
    * - hinro_clkgen
      - static CMOS buffers, the p1d delay of four long-channel inverters,
@@ -267,20 +229,30 @@ come from the gm/Id and gm/gds sweep of doc/plots/gmid.png (``make gmid``).
      - about 1 uA
 
 The common-mode window sets the design. The summing nodes reset to vsum,
-which keeps the NMOS tail at its Vdsat plus about 100 mV, and move by about
-44 mV in phi2 for an input CM of 0.85 to 0.95 V. The PMOS gates sit at vpcm
-and follow the summing nodes through Cc. The output CM is held at vocm by the
-outputs' tie in p1 and by the CMFB in phi2, where cmc steers half of each PMOS
-load. Because cmc is reset to vcmb in p1 while the outputs sit at vocm, the
-sense capacitors start every phi2 with the right charge, and the common mode is
-right from the first period after power-up.
+which keeps the NMOS tail at its Vdsat plus about 100 mV, and the PMOS gates
+sit at vpcm and follow the summing nodes through Cc. The NMOS cascode gate
+vbnc comes from a cascode replica standing on an LVT follower of vsum, so the
+cascode sources track the input pair over temperature and process.
+
+The output CM is held at vocm by the outputs' tie in p1 and by the CMFB in
+phi2, where cmc steers half of each PMOS load. cmc is reset to vcmb in p1
+while the outputs sit at vocm, so the sense capacitors start every phi2 with
+the charge that holds the CM. vcmb itself is not made by a replica: the servo
+compares the outputs' average with vocm during p1 and integrates vcmb until
+the ties carry no current, so neither a bias error nor mismatch between the
+load halves reaches the vocm pin or the phase-2 CM. The ties' 2.3 kOhm of
+poly makes the servo's own offset move the CM by about the same at every
+corner. Joining the hold units across the sides in phi2 cuts the summing
+nodes' move with the input CM to a quarter at gain 4.
 
 6. Verification
 ===============
 
 Each bench is named after the figures it prints. The plain decks and the
 settle command are run by ``signoff`` at the four corners below, and the
-mismatch rows by 30 fixed seeds of the settle bench at ss_000C_1v71.
+mismatch rows by 30 fixed seeds of the settle bench at ss_000C_1v71. In
+``signoff run signoff/hinro.toml`` the core is the extracted layout; the
+sampling network, clock generator and controller are their netlists.
 
 .. list-table::
    :header-rows: 1
@@ -326,8 +298,9 @@ cap_mim_m3_1 per side.
    * - settle
      - one transient, -FS then +FS at gain 4 for input CM 0.85, 0.90 and
        0.95 V, each +FS phase held 250 ns for its final value; the OTA's
-       devices are found by their nets in the simulated netlist, and the
-       output CM 40 ns into each judged phi2 is logged
+       devices are found by their nets in the simulated netlist; the output
+       CM 40 ns into each judged phi2 and each role's least margin, at the
+       judged instants and while the output slews, are logged
    * - gain
      - +-0.1 V at gain 4, read as phi2 begins to fall
    * - func
@@ -351,6 +324,13 @@ cap_mim_m3_1 per side.
        10th sample against the 15th
    * - logic
      - Icarus testbench of the controller against a reference model
+   * - cp
+     - the summing nodes' parasitic capacitance at gain 1 in a held phi2,
+       from .ac at 10 MHz less the units' own capacitance; no row reads it
+   * - pm_sweep, cm_kick, servo_kick
+     - recorded outside CI: the loop against the converter switch's
+       resistance, a phase-1 CM charge kick on the outputs, and a 20 fC kick
+       on vcmb in a held phase 1
 
 The benches held in phi2 (dcgain, pm_diff and pm_cmfb) include the sampling
 network and the clock generator, and take the DC levels of the nodes that
@@ -366,7 +346,44 @@ The output is read while the converter switch is still closed, because the
 charge that switch injects as it opens belongs to the converter's own
 sampling.
 
-Not run yet: the drawn and extracted core (no row is judged on a layout),
-the Python model (noise, SFDR, model agreement), the controller's OpenROAD
-flow (setup, hold, routing) and the planted faults. These stand in
+Two planted faults are run by the sign-off on a copy of the tree.
+tests/faults/hinro_samp_unit_typo.patch types one 125 fF cell of the N
+side's gain-4 flip unit with a length of 5.755 um in place of 7.755 um, and
+the gain_err_g4 row catches it. tests/faults/hinro_core_output_short.patch
+lands the output risers of both sides on the outp track in the layout script,
+shorting outp and outn, and the LVS of signoff/hinro_core.toml catches it.
+
+Not run yet: the Python model (noise, SFDR, model agreement, and the gain
+read after the converter's gate opens), the controller's OpenROAD flow
+(setup, hold, routing), the planted model and logic faults. These stand in
 signoff/pending.
+
+7. Layout
+=========
+
+The core (hinro_ota, hinro_cmfb, hinro_bias and the vocm decoupling) is drawn
+by layout/hinro_core.tcl, a Magic script on the kit's device generators with
+its wiring as explicit wire and via segments; ``make layout`` writes
+build/layout/hinro_core.mag and .gds, and ``make layout-plot`` renders
+doc/plots/hinro_core_layout.png with KLayout. The cell is 117.52 x 131.47 um,
+15 450 um2.
+
+The transistors stand in one column on the core's axis: the NMOS and PMOS
+tails beside the bias replicas that copy them, the NMOS input pair, the NMOS
+cascodes, the PMOS input pair, the PMOS cascodes and loads, the bias PMOS and
+the servo. The input pairs are interdigitated ABBAABBA in one row with a
+dummy at each end; the NMOS cascodes are ABBAABBA in units of three fingers,
+and each side's PMOS load halves and cascodes are interdigitated with the
+other side's. The CMFB switch blocks stand on either side of the column,
+mirrored, with the Cc pair and the sense and refresh capacitors placed
+symmetrically about the axis; the decoupling and servo capacitors fill a
+column on the right. Every port is labelled on metal in the top cell.
+
+signoff/hinro_core.toml judges the drawn core: DRC in the KLayout deck and in
+Magic's full rules, LVS in netgen against spice/hinro_core.spice, extraction
+of the wiring capacitance, and the dc_gain_core row from the dcgain bench on
+the extracted core at the four corners. ``signoff run signoff/hinro_core.toml`` in .ci/run judges them on this
+revision; the DC gain is that of section 4 (extracted). The extraction adds
+about 37.5 fF of wiring capacitance to each core input (22 fF of it to the
+PMOS-pair gate beside Cc), 118 to 119 fF to each output, 82 fF to cmc and
+28 fF to the tie node, in the extracted netlist of the records runs.

@@ -5,12 +5,15 @@ Hinro design review findings
 1. Findings
 ===========
 
-The architecture of the amplifier was reviewed before design. Each finding is
-listed below with the case that failed, its severity, the fix taken into the
-architecture and the test or run that covers it. The R findings come from the
-later review of the first whole circuit. The status column gives what the sign-off run
-of this revision showed on the schematic (datasheet section 4) and what
-doc/records.rst holds.
+The architecture of the amplifier was reviewed before design (DR-1 to DR-12),
+the first whole circuit after it (R-1 to R-6), and the servo CMFB and the
+joined hold units that came out of R-2 after that (A-1 to A-5, section 2).
+Each finding is listed with the case that failed, its severity, the fix taken
+and the test or run that covers it. The status column gives what this
+revision's runs show: the figures are from doc/records.rst section 1, where
+``make records`` ran every bench of the sign-off at its rows' corners with the
+core's schematic and with the core drawn and extracted, and are given as
+schematic / extracted where both matter.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +33,7 @@ doc/records.rst holds.
        from a PMOS replica, input CM limited to vocm +- 50 mV.
      - settle at input CM 0.85, 0.9 and 0.95 V with sat_margin_mv at every
        corner; mc_saturation, 30 seeds at ss_000C_1v71.
-     - met: least margin 23.3 mV in 30 seeds, 26.0 mV at ss_085C_1v71
+     - met: least saturation margin 83.6 to 96.4 / 84.5 to 98.2 mV at the four corners, 77.8 / 81.7 mV in 30 seeds at ss_000C_1v71
    * - DR-2
      - Gain 1 with a regular-Vt converter switch: the switch hides the 1 pF
        load and the loop keeps 27 to 55 deg.
@@ -38,8 +41,8 @@ doc/records.rst holds.
      - LVT converter switch in the benches, loop held by the OTA's own output
        capacitance for a switch of 0 to 1 kOhm.
      - pm_diff at every corner; the recorded sweep of the switch resistance
-       (``make pm-sweep``).
-     - met: at least 81.7 deg; sweep recorded
+       (doc/records.rst sections 2 and 3).
+     - met: at least 74.8 / 74.3 deg; at least 67.4 deg for a switch of 0 to 1 kOhm at ss_000C_1v71 (extracted)
    * - DR-3
      - ss_085C_1v71: short channels needed for Gm leave about 53 dB of DC
        gain.
@@ -48,7 +51,7 @@ doc/records.rst holds.
        longer, from a gm/Id and gm/gds sweep.
      - dcgain at every corner; ``make gmid`` and its plot
        doc/plots/gmid.png.
-     - met: at least 67.8 dB
+     - met: at least 69.7 / 68.6 dB
    * - DR-4
      - Any corner: floating switched-capacitor nodes in .op, .ac and .dc, a
        pinned CMFB control node rails the outputs, a plain DC sweep drops
@@ -59,7 +62,7 @@ doc/records.rst holds.
        voltage, gain against swing from a held-phi2 ramp.
      - dcgain prints a0_db from .ac, a_swing_db from the ramp and
        vocm_err_mv; pm_diff and pm_cmfb print vocm_err_mv.
-     - covered: a0_db, a_swing_db and vocm_err_mv printed
+     - covered: a0_db, a_swing_db and vocm_err_mv printed on both netlists
    * - DR-5
      - ff_000C_1v89, phi1: outputs only shorted together leave the CM loop
        with 8 to 29 deg.
@@ -67,8 +70,8 @@ doc/records.rst holds.
      - Outputs tied to vocm in phi1, cmc steering a split part of the PMOS
        load current.
      - pm_cmfb in phi2 at every corner; the recorded phi1 CM-kick transient
-       at ff_000C_1v89 (``make cm-kick``).
-     - met: at least 83.5 deg; kick recorded
+       at ff_000C_1v89 (doc/records.rst section 4).
+     - met: at least 93.8 / 98.6 deg; kick of 17.7 mV settled in 5 ns with 5.3 % overshoot (extracted)
    * - DR-6
      - ss_000C_1v71, -FS to +FS at gain 4: slewing with (1 - alpha) and
        (1 + alpha) I_N dips the output CM by 0.16 V.
@@ -77,15 +80,16 @@ doc/records.rst holds.
        recovery.
      - settle at ss_000C_1v71 with vout_min_v; func with a 1.25 FS sample at
        gain 1 and the sample after it.
-     - met: lowest output 0.61 V, func 0.24 % FS
+     - met: lowest output 0.658 / 0.699 V; func at most 0.135 / 0.180 % FS
    * - DR-7
      - Extracted core: device names change, and a margin over a whole run is
        negative on a sound design.
      - major
      - settle finds the OTA's devices by their nets in the simulated netlist
        and reads the margin 40 ns into each phi2 and at the end of phi1.
-     - settle; pytest ``test_lookup_same_devices_after_renumbering``.
-     - covered
+     - settle on the extracted core, whose devices are split and renumbered;
+       pytest ``test_lookup_same_devices_after_renumbering``.
+     - covered: settle names extracted devices in its log
    * - DR-8
      - A pin change near a phi1 rise is taken on different edges at ff and
        ss.
@@ -116,7 +120,7 @@ doc/records.rst holds.
      - Noise budget of 99 uV (kT/C), 60 uV (OTA) and 45 uV (Cc restore).
      - model noise_in_uv with the Cc restore term. Not run: the model is not
        built.
-     - open
+     - open, comes with the model
    * - DR-12
      - A settling error read only at 40 ns is zero for a ringing response
        that crosses its final value there.
@@ -124,6 +128,43 @@ doc/records.rst holds.
      - err_pct is the largest error from 40 ns into phi2 to its end.
      - pytest ``test_ringing_crossing_at_40ns_is_caught``.
      - covered
+   * - R-1
+     - ss_085C_1v71, low output: the NMOS cascodes keep 26.0 mV of
+       saturation margin and the worst of 30 seeds at ss_000C_1v71 23.3 mV;
+       30 seeds at ss_085C_1v71 put six NMOS cascodes in triode; the
+       cascode sources rise 113 mV from 0 to 85 C; a_swing_db 61.6 dB.
+     - major
+     - vbnc from a cascode replica on an LVT follower of vsum, which tracks
+       the input pair over temperature; NMOS cascodes 144/0.75; tails at
+       L 1; vpcm's triode device narrowed (doc/failures.rst 1.21 to 1.23,
+       1.27, 1.28).
+     - settle's sat_margin_mv at every corner with the device, its role and
+       the instant in its log; mc_saturation; 30 seeds at ss_085C_1v71 and
+       ff_000C_1v89 recorded (doc/records.rst sections 7 and 8).
+     - met: at least 83.6 / 84.5 mV at every corner; in 30 seeds 77.8 / 81.7 mV at ss_000C_1v71, 57.2 mV (NMOS cascode) at ss_085C_1v71 and 76.5 mV (NMOS tail) at ff_000C_1v89, extracted, every seed saturated; a_swing_db at least 65.8 / 65.0 dB
+   * - R-2
+     - Every corner, 40 ns into phi2: the output CM is 0.853 to 0.871 V at
+       ss_000C_1v71 and 0.920 to 0.942 V at ff_000C_1v89 and follows the
+       input CM; a proportional CMFB multiplies the replica error; the p1
+       ties pull the vocm pin 13 mV.
+     - major
+     - The replica is dropped; a servo in hinro_cmfb integrates cmc's reset
+       level vcmb until the p1 ties carry no current; the ties reach vocm
+       through 2.3 kOhm of poly; sense capacitors of 250 fF; hold units
+       joined across the sides in phi2 (doc/failures.rst 1.17 to 1.21).
+     - vocm_err_mv in dcgain, pm_diff and pm_cmfb and ivocm_ua in idd, at
+       every corner in doc/records.rst; settle's output CM at each input CM
+       in its log.
+     - met: output CM -3.7 to +2.2 / -2.0 to +4.6 mV from vocm at every corner and input CM; held operating points -0.7 to +0.8 / +1.1 to +2.7 mV; vocm pin -0.16 to +0.08 / -0.25 to +0.03 uA
+   * - R-3
+     - The converter's gate injects about 9 mV on 0.3 V as it opens, so a
+       read after it opens shows a gain about 5 % high.
+     - minor
+     - Keep the read instant as phi2 begins to fall; state in the datasheet
+       what the converter's own sampling must cancel.
+     - A recorded gain run read after the gate opens. Not run yet: it comes
+       with the model and the datasheet's model figures.
+     - open; in signoff/pending (gain_after_open)
    * - R-4
      - dcgain, pm_cmfb and pm_diff set the floating nodes' DC through a
        controlled source between the CMFB and the OTA outputs, so the output
@@ -144,3 +185,76 @@ doc/records.rst holds.
        sense and refresh capacitors.
      - pm_cmfb at every corner.
      - covered
+   * - R-6
+     - Noise: the top-plate reset samples kT (Cs + Cp); with Cp of 0.35 pF
+       the kT/C term is about 115 uV at 85 C, and layout wiring raises it.
+     - minor
+     - The model uses kT (Cs + Cp) / Cs^2; the extracted Cp is printed and
+       held at 0.35 pF or less.
+     - cp on both netlists at the four corners (doc/records.rst section
+       1.10); model noise_in_uv, not run: the model is not built.
+     - not met: 342 to 353 / 381 to 392 fF; in signoff/pending (summing_node_cp)
+
+2. Review of the servo CMFB
+===========================
+
+The servo CMFB, the output ties through poly and the joined hold units were
+reviewed once more on their netlists and benches. The findings and what was
+done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - A-1
+     - The servo's own offset moves the phase-2 output CM, by more at ff
+       where the ties' on-resistance was lowest.
+     - major
+     - The ties reach vocm through XRTIE, 2.3 kOhm of res_high_po, so the
+       offset moves the CM by about the same at every corner.
+     - 30 seeds of settle at ff_000C_1v89, output CM in the log
+       (doc/records.rst section 8).
+     - recorded, not met in mismatch: the output CM reaches -12.8 to
+       +18.3 mV at ff_000C_1v89, beyond +-10 mV in 8 of 30 seeds (6 at
+       ss_085C_1v71, 2 at ss_000C_1v71); in signoff/pending
+       (servo_offset_cm)
+   * - A-2
+     - From an arbitrary start the servo takes several periods to converge,
+       and the run that judges the margin may start inside that time.
+     - major
+     - settle starts from a settled sampling phase (phi1 high from time
+       zero); startup judges the power-up from zero (doc/failures.rst 1.28).
+     - startup at every corner; mc_saturation.
+     - met: startup at most 0.00029 / 0.00045 % FS; mc_saturation as DR-1
+   * - A-3
+     - The held benches give vcmb and the joined hold nodes no DC path of
+       their own.
+     - minor
+     - held_loop.inc takes their levels from the clocked run and gives them
+       through 1 GH like the other floating nodes.
+     - dcgain, pm_diff, pm_cmfb.
+     - covered
+   * - A-4
+     - Joining the hold units across the sides couples the summing nodes'
+       common mode to the output's while it slews, and an estimate left the
+       NMOS tail about 13 mV at ss_000C_1v71 and an input CM of 0.95 V
+       there, where settle read no margin.
+     - minor
+     - settle logs each role's least margin in the first 40 ns of every
+       judged phi2 ("slewing margin"); no row reads it, as both pairs are
+       steered there (DR-7).
+     - settle at every corner and in the mismatch runs.
+     - met: the tails keep at least 89.6 mV (extracted) at the four corners
+       while slewing, and 76.0 / 80.7 mV in 30 seeds at ss_000C_1v71
+   * - A-5
+     - A shared-OTA version has no tie phase in which the servo can compare.
+     - minor
+     - In that version, a replica with a servo trim in a calibration phase.
+     - Not run: the version is not built.
+     - open

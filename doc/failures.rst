@@ -6,7 +6,11 @@ Hinro design failures
 =========================
 
 Each failure below was met while the blocks were designed or simulated. The
-entry gives what failed, its cause and the fix that was taken.
+entry gives what failed, its cause and the fix that was taken. The figures in
+an entry come from the runs made when the failure was met, each a ``signoff
+sim`` of the named bench at the named corner on the tree of that time, or the
+sign-off run that an entry names. The present figures of every bench are in
+doc/records.rst and the datasheet.
 
 1.1 Output CM offset from mirror ratios
 ---------------------------------------
@@ -240,8 +244,8 @@ at ss_000C_1v71 and ss_000C_1v71_rclow with the paths at 1 TOhm, nor for
 dcgain and pm_diff at ss_085C_1v71 with them at 1 GOhm. The paths now close
 through 1 GOhm for two phase-1 operating points solved with 1 pS from every
 node to ground, the second with the sources at the first one's levels so that
-those resistors carry no current. The shunt is then removed and the paths
-close through 1 Ohm for the clocked run. One operating point alone left about
+those resistors carry no current. The paths then closed through 1 Ohm for
+the clocked run; sections 1.29 and 1.32 change the clocked run again. One operating point alone left about
 1 nA in each path and moved vocm_err_mv by 0.2 at ss_000C_1v71.
 
 1.26 Held clocks slowing the ramp
@@ -262,3 +266,74 @@ not, so the low output's cascode set it. The NMOS cascodes went from 96/0.5
 to 144/0.75 and their replica in the vbnc generator with them. On the
 schematic a_swing_db is now 65.8 dB at ss_085C_1v71, and the differential
 loop's phase margin at ff_000C_1v89 fell from 82 to 75 degrees.
+
+1.28 Saturation lost in one mismatch seed on the extracted core
+---------------------------------------------------------------
+
+The first ``signoff run signoff/hinro.toml`` with the extracted core (commit
+a08cc91) read mc_saturation -54.1 mV at ss_000C_1v71 in seed 16, with the
+other 29 seeds at 42.7 mV or more. The settle run started with both clocks
+low, so its operating point left cmc and the summing nodes floating, and the
+CMFB servo took about five periods to bring the output CM back; with that
+seed's offset the tail was still in triode at the first judged instant. phi1
+is now high from time zero, so the run starts from the operating point of a
+settled sampling phase. The same 30 seeds then read 81.7 to 94.4 mV (``signoff
+sim signoff/hinro.toml settle --corner ss_000C_1v71 --samples 30``).
+
+1.29 Held CM loop bench crawling on the extracted core
+------------------------------------------------------
+
+In the same sign-off run, pm_cmfb at ss_000C_1v71 had not finished after 30
+minutes. With the 1 pS shunt removed for the clocked run, ngspice took
+sub-picosecond steps on the extracted core at gain 4 under the sign-off's
+HSPICE compatibility mode. The shunt now stays for the clocked run, where it
+discharges a summing node with a time constant of about a second, and the
+bench reads 99.9 degrees there (``signoff sim signoff/hinro.toml pm_cmfb
+--corner ss_000C_1v71``).
+
+1.30 Summing-node capacitance over its target
+---------------------------------------------
+
+The cp bench reads 345.6 fF on each summing node of the schematic core and
+383 fF on the extracted core at tt_025C_1v80 (``signoff sim
+signoff/hinro.toml cp --corner tt_025C_1v80``, with and without
+``--schematic``), against 350 fF aimed at, so the schematic leaves 4.4 fF for
+all of the summing node's wiring. The extracted summing node carries 37.5 fF
+of wiring, 22 fF of it to the PMOS-pair gate beside Cc, and the wiring of the
+PMOS gates adds through Cc. Meeting the target needs a smaller input pair or
+Cc, with Gm and k re-budgeted, or a shorter summing-node route; neither is
+done, and the item stands in signoff/pending. It raises the rms kT/C noise by
+about 1 %.
+
+
+1.31 Servo kick landing on no node
+----------------------------------
+
+On the extracted core the servo_kick record read a kick of 0.02 mV. The deck
+named vcmb through the whole amplifier's instance (xpga.xcore.xcmfb.vcmb),
+which the sign-off renames to the extracted net only where the core is
+instantiated at the deck's top level, so ngspice made a new floating node of
+that name and kicked it. The deck now instantiates the clock generator,
+sampling network and core at the top level, as held_loop.inc does, and prints
+no figure when vcmb moves by less than 2 mV. It reads a 6.65 mV kick with
+2.5 % undershoot at ss_000C_1v71 on the extracted core (``signoff sim
+records/hinro_records.toml servo_kick --corner ss_000C_1v71``).
+
+1.32 Held clocked run stopping on its first steps
+-------------------------------------------------
+
+With the 1 pS shunt kept (section 1.29), the clocked run of held_loop.inc
+stopped on "Timestep too small" 0.5 fs into the run for dcgain on the
+extracted core at ff_000C_1v89 and 10 ps in at the crossing
+ff_000C_1v89_rchigh, on the branch of a sense-capacitor path (``signoff sim
+signoff/hinro.toml dcgain --corner ff_000C_1v89``). Removing the shunt let
+those pass and brought back the crawl of pm_cmfb at ss_000C_1v71; steps held
+to 0.1 ns, gear integration, a 10 pS shunt and paths left open through
+1 GOhm each mended one case and broke another (dcgain and pm_diff on the
+schematic at tt_025C_1v80, pm_cmfb at ss_085C_1v71). The cause is the 1 GH
+of each path over a sub-picosecond first step, which leaves the matrix badly
+conditioned. For the clocked run the paths are now 1 uH and open through
+1 GOhm, so they carry less than 50 pA, and 1 GH and closed through 1 Ohm
+again after it. The six cases then read as before the shunt was kept, for
+example 70.805 dB for dcgain at ff_000C_1v89 on the extracted core and
+98.6 degrees for pm_cmfb at ss_085C_1v71.

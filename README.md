@@ -39,24 +39,27 @@ their transistors. spice/hinro_pga.spice wires the leaves together.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/hinro.toml`
-on this revision, with every block simulated from its schematic (no layout is
-drawn yet, and no figure is from the model). The worst corner is named; the
-mismatch rows are the worst of 30 seeds at ss_000C_1v71.
+Every figure below is from doc/records.rst section 1, where `make records`
+ran each bench of the sign-off at its rows' corners on this revision, once
+with the core's schematic and once with the core as drawn and extracted,
+which is what `signoff run signoff/hinro.toml` judges. The worst corner of
+the extracted core is named; the mismatch rows are the worst of 30 seeds at
+ss_000C_1v71. No figure is from the model.
 
-| row | limit | worst figure | where | source |
+| row | limit | extracted core, worst | where | schematic core, worst |
 |---|---|---|---|---|
-| settle_g4, settling error at 40 to 47 ns | at most 0.1 % | 0.0038 % | ss_085C_1v71 | schematic |
-| gain_err_g4, gain error at gain 4 | at most 1 % | 0.40 % | ss_085C_1v71 | schematic |
-| dc_gain, open-loop DC gain | at least 60 dB | 67.8 dB | ss_085C_1v71 | schematic |
-| pm_diff_g1, differential loop at gain 1 | at least 60 deg | 81.7 deg | ff_000C_1v89 | schematic |
-| pm_cmfb, CMFB loop | at least 45 deg | 83.5 deg | ss_085C_1v71 | schematic |
-| mc_settle, 30 seeds | at most 0.1 % | 0.0026 % | seed 17 | schematic |
-| mc_saturation, 30 seeds | at least 0 mV | 23.3 mV | seed 6 | schematic |
-| idd_tt, supply current | at most 1.1 mA | 0.522 mA | tt_025C_1v80 | schematic |
-| function_tt | at most 1.5 % FS | 0.18 % | tt_025C_1v80 | schematic |
-| function, every corner | at most 1.5 % FS | 0.24 % | ss_085C_1v71 | schematic |
-| startup, 10th sample | at most 0.1 % FS | 0.00002 % | ss_085C_1v71 | schematic |
+| settle_g4, settling error at 40 to 47 ns | at most 0.1 % | 0.0037 % | ss_085C_1v71 | 0.0014 % |
+| gain_err_g4, gain error at gain 4 | at most 1 % | 0.32 % | ss_085C_1v71 | 0.25 % |
+| dc_gain, open-loop DC gain | at least 60 dB | 68.6 dB | ss_085C_1v71 | 69.7 dB |
+| dc_gain_core (signoff/hinro_core.toml) | at least 60 dB | 68.6 dB | ss_085C_1v71 | |
+| pm_diff_g1, differential loop at gain 1 | at least 60 deg | 74.3 deg | ff_000C_1v89 | 74.8 deg |
+| pm_cmfb, CMFB loop | at least 45 deg | 98.6 deg | ss_085C_1v71 | 93.8 deg |
+| mc_settle, 30 seeds at ss_000C_1v71 | at most 0.1 % | 0.0053 % | seed 11 | 0.0016 % |
+| mc_saturation, 30 seeds at ss_000C_1v71 | at least 0 mV | 81.7 mV | seed 18 | 77.8 mV |
+| idd_tt, supply current | at most 1.1 mA | 0.534 mA | tt_025C_1v80 | 0.530 mA |
+| function_tt | at most 1.5 % FS | 0.16 % | tt_025C_1v80 | 0.11 % |
+| function, every corner | at most 1.5 % FS | 0.18 % | ss_085C_1v71 | 0.13 % |
+| startup, 10th sample | at most 0.1 % FS | 0.00045 % | ss_000C_1v71 | 0.00029 % |
 | logic_bench, mismatches | 0 | 0 | Icarus | RTL |
 | logic_reset, unknown outputs | 0 | 0 | Icarus | RTL |
 | noise_in_g4 | at most 150 uV | not measured | | model not built |
@@ -64,20 +67,29 @@ mismatch rows are the worst of 30 seeds at ss_000C_1v71.
 | sfdr_model (stretch) | at least 66 dB | not measured | | model not built |
 | logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | not measured | | flow not run |
 
-The verdict of that run was SIGNOFF OPEN: every transistor-level row is met on
-the schematic, and the rows of the model and of the controller's OpenROAD flow
-stand in signoff/pending because those parts are not built. The core is not
-drawn yet, so no row is met on an extracted layout, which the specification
-asks for.
+The logic rows come from the Icarus testbench that `signoff run` runs in CI,
+and dc_gain_core is the dcgain bench on the extracted core alone, as
+signoff/hinro_core.toml runs it. In CI both configurations give SIGNOFF OPEN
+or PASS: every transistor-level row is met with the extracted core at every
+corner, and the rows of the model and of the controller's OpenROAD flow stand
+in signoff/pending because those parts are not built. The core's DRC, LVS and
+extraction are clean, and its area is 15 450 um2 (doc/datasheet.rst section
+7). signoff/pending also lists two design targets that are not met: the
+summing nodes' 381 to 392 fF of parasitic capacitance against 350 fF, and the
+phase-2 output CM beyond +-10 mV in some mismatch seeds.
 
 ## Tools
 
 The project needs the sign-off tool `signoff`, which runs the benches at every
 corner and holds each figure to the locked rows of the specification. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item stands in signoff/pending with its reason. The other
-tools are ngspice 45, Yosys with read_slang, Icarus Verilog, the SKY130 kit
-under PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest.
+that every failing item stands in signoff/pending with its reason. It has two
+configurations: signoff/hinro.toml judges the whole amplifier, with the core
+as drawn and extracted, against every locked row, and signoff/hinro_core.toml
+judges the drawn core itself (DRC, LVS, extraction and its DC-gain row). The other
+tools are ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen and
+KLayout, the SKY130 kit under PDK_ROOT, and Python 3 with numpy, scipy,
+matplotlib and pytest.
 
 ## Commands
 
@@ -94,8 +106,11 @@ pass with
 make check
 ```
 
-`make records` repeats the runs kept outside CI (doc/records.rst), and
-`make gmid` the device sweep behind the sizes (doc/plots/gmid.png).
+`make layout` draws the core from layout/hinro_core.tcl into build/layout/
+(`make all` and CI run it), `make layout-plot` renders
+doc/plots/hinro_core_layout.png, `make records` repeats the runs kept outside
+CI (doc/records.rst), and `make gmid` the device sweep behind the sizes
+(doc/plots/gmid.png).
 
 ## Repository
 
@@ -103,9 +118,10 @@ make check
 |---|---|
 | spice/ | the analog leaves and the top level |
 | rtl/ | the gain controller and its synthesis script |
+| layout/ | the Magic script that draws the core |
 | benches/ | ngspice decks and bench commands |
 | tools/ | waveform extraction, netlist writer, device sweep, run records |
 | signoff/ | sign-off configuration, the lock's copy, open items |
 | records/ | configuration of the runs kept outside CI |
-| tests/ | pytest, with cases/ written here |
+| tests/ | pytest, with cases/ written here and faults/, the planted faults |
 | doc/ | datasheet, review findings, design failures, plots |
