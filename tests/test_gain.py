@@ -27,6 +27,7 @@ def write_run(path, inputs, outputs, codes=None, step=0.1e-9, kick=0.0):
     phi2 = np.where((phase >= 50e-9) & (phase < 97e-9), VDD, 0.0)
     vin = np.array(inputs)[index]
     held = np.where(phase >= 50e-9, np.array(outputs)[index], np.array([0.0] + list(outputs[:-1]))[index])
+    kick = np.asarray(kick)[index] if np.ndim(kick) else kick
     held = held + np.where(phase >= 97.3e-9, kick, 0.0)
     columns = [phi1, phi2]
     if codes is not None:
@@ -84,6 +85,58 @@ def test_truncated_and_garbled_runs_fail(tmp_path):
     assert gain.main(["gain", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
     (tmp_path / "gain.txt").write_text(text.replace("e-", "x-", 1))
     assert gain.main(["gain", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+# ---- read after the converter switch opens -----------------------------------
+
+def test_open_gate_known_answer(tmp_path, capsys):
+    inputs = [0.1, -0.1, 0.1, -0.1]
+    outputs = [3.96 * v + 0.004 for v in inputs]
+    kicks = [0.002 + 0.02 * v for v in outputs]
+    write_run(tmp_path / "gain.txt", inputs, outputs, kick=kicks)
+    waves = gain.read_wrdata(tmp_path / "gain.txt", ["phi1", "phi2", "ip", "in", "cp", "cn"])
+    figures = gain.open_gate_figures(waves, VDD, 4)
+    assert figures["gain"] == pytest.approx(3.96 * 1.02, rel=1e-4)
+    assert figures["err_pct"] == pytest.approx(0.98, rel=1e-3)
+    assert figures["offset_mv"] == pytest.approx(6.08, rel=1e-3)
+    assert figures["gain_shift_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["offset_shift_mv"] == pytest.approx(2.08, rel=1e-3)
+    assert gain.main(["gain_open", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"gain", "err_pct", "offset_mv", "gain_shift_pct", "offset_shift_mv"}
+    assert float(printed["gain_shift_pct"]) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_open_gate_leaves_the_closed_read_alone(tmp_path):
+    write_run(tmp_path / "gain.txt", [0.1, -0.1], [0.4, -0.4], kick=0.009)
+    waves = gain.read_wrdata(tmp_path / "gain.txt", ["phi1", "phi2", "ip", "in", "cp", "cn"])
+    assert gain.samples(waves, VDD) == [pytest.approx((0.1, 0.4)), pytest.approx((-0.1, -0.4))]
+    assert gain.samples(waves, VDD, gate_open=True) == [pytest.approx((0.1, 0.409)), pytest.approx((-0.1, -0.391))]
+
+
+def test_open_gate_run_ending_before_the_read_fails(tmp_path):
+    write_run(tmp_path / "gain.txt", [0.1, -0.1], [0.4, -0.4])
+    lines = (tmp_path / "gain.txt").read_text().splitlines()
+    kept = [line for line in lines if float(line.split()[0]) <= PERIOD + 98e-9]
+    (tmp_path / "gain.txt").write_text("\n".join(kept) + "\n")
+    assert gain.main(["gain", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    assert gain.main(["gain_open", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+def test_open_gate_garbled_run_fails(tmp_path):
+    write_run(tmp_path / "gain.txt", [0.1, -0.1], [0.4, -0.4])
+    text = (tmp_path / "gain.txt").read_text()
+    (tmp_path / "gain.txt").write_text(text.replace("e-", "x-", 1))
+    assert gain.main(["gain_open", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+def test_open_gate_needs_phi2_down(tmp_path):
+    write_run(tmp_path / "gain.txt", [0.1, -0.1], [0.4, -0.4])
+    waves = gain.read_wrdata(tmp_path / "gain.txt", ["phi1", "phi2", "ip", "in", "cp", "cn"])
+    phase = np.mod(waves["time"], PERIOD)
+    waves["phi2"] = np.where((phase >= 97e-9) & (phase < 100e-9), 0.3 * VDD, waves["phi2"])
+    with pytest.raises(gain.WaveformError):
+        gain.samples(waves, VDD, gate_open=True)
 
 
 # ---- latency model ----------------------------------------------------------

@@ -15,6 +15,8 @@ from waveform import WaveformError, crossings, read_wrdata, value_at  # noqa: E4
 
 FULL_SCALE = 0.8        # V, differential peak to peak at the converter
 READ_EARLY = 0.2e-9     # s before phi2's 50 % fall, as its edge begins
+READ_OPEN = 2e-9        # s after phi2's 50 % fall, the converter switch open
+OPEN_LEVEL = 0.1        # of the supply, the highest phi2 at an open read
 GAIN_CODES = {(0, 0): 1, (0, 1): 2, (1, 0): 4, (1, 1): 4}
 
 
@@ -26,7 +28,8 @@ def periods(waves, vdd):
     The output is read on the converter capacitor as phi2 begins to fall,
     while the converter switch is still closed. The charge that the switch
     injects as it opens belongs to the converter, whose own sampling must
-    cancel it, and is left out of the amplifier's figures.
+    cancel it, and is left out of the amplifier's figures. gain_open reads
+    it again once the switch has opened, to record what that charge does.
     """
     half = vdd / 2
     rise1 = crossings(waves["time"], waves["phi1"], half, rising=True)
@@ -43,13 +46,19 @@ def periods(waves, vdd):
     return found
 
 
-def samples(waves, vdd):
-    """(input at the end of sampling, output at the end of amplification) per period, differential."""
+def samples(waves, vdd, gate_open=False):
+    """(input at the end of sampling, output at the end of amplification) per period, differential.
+
+    With gate_open the output is read READ_OPEN after phi2's fall, and
+    phi2 must have fallen below OPEN_LEVEL of the supply by then.
+    """
     time = waves["time"]
     pairs = []
     for _, sample_end, amplify_end in periods(waves, vdd):
         vin = value_at(time, waves["ip"], sample_end) - value_at(time, waves["in"], sample_end)
-        read = amplify_end - READ_EARLY
+        read = amplify_end + READ_OPEN if gate_open else amplify_end - READ_EARLY
+        if gate_open and value_at(time, waves["phi2"], read) > OPEN_LEVEL * vdd:
+            raise WaveformError(f"phi2 is still above {OPEN_LEVEL:g} of the supply at {read:.4g} s")
         vout = value_at(time, waves["cp"], read) - value_at(time, waves["cn"], read)
         pairs.append((vin, vout))
     return pairs
@@ -66,6 +75,15 @@ def gain_figures(pairs, nominal):
     (vin_p, vout_p), (vin_n, vout_n) = positive[-1], negative[-1]
     gain = (vout_p - vout_n) / (vin_p - vin_n)
     return {"gain": gain, "err_pct": abs(gain / nominal - 1) * 100, "offset_mv": (vout_p + vout_n) / 2 * 1e3}
+
+
+def open_gate_figures(waves, vdd, nominal):
+    """Gain figures read after the converter switch opens, with their shift from the closed-switch read."""
+    closed = gain_figures(samples(waves, vdd), nominal)
+    opened = gain_figures(samples(waves, vdd, gate_open=True), nominal)
+    return {**opened,
+            "gain_shift_pct": (opened["gain"] / closed["gain"] - 1) * 100,
+            "offset_shift_mv": opened["offset_mv"] - closed["offset_mv"]}
 
 
 # ---- function bench ---------------------------------------------------------
@@ -100,7 +118,7 @@ def function_error_pct(pairs, gains, skip):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("gain", "func"))
+    parser.add_argument("bench", choices=("gain", "gain_open", "func"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--nominal", type=float, default=4.0)
@@ -112,6 +130,9 @@ def main(argv=None):
         if args.bench == "gain":
             waves = read_wrdata(Path(args.dir) / "gain.txt", ["phi1", "phi2", "ip", "in", "cp", "cn"])
             figures = gain_figures(samples(waves, args.vdd), args.nominal)
+        elif args.bench == "gain_open":
+            waves = read_wrdata(Path(args.dir) / "gain.txt", ["phi1", "phi2", "ip", "in", "cp", "cn"])
+            figures = open_gate_figures(waves, args.vdd, args.nominal)
         else:
             waves = read_wrdata(Path(args.dir) / "func.txt", ["phi1", "phi2", "g1", "g0", "ip", "in", "cp", "cn"])
             pairs = samples(waves, args.vdd)

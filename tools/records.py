@@ -46,6 +46,24 @@ RUNS = [
      "Settling and saturation margin in 30 mismatch seeds at the slow, hot corner, outside the locked mismatch corner (R-1)."),
     ("settle", "ff_000C_1v89", None, 30,
      "The same 30 seeds at the fast, cold corner, where the servo's offset moves the output CM most (A-1)."),
+    ("gm_recycling", "tt_025C_1v80", None, 0,
+     "The OTA's Gm at gain 1 in a held phase 2, with the PMOS pair driven through Cc and with its gates at AC "
+     "ground at the same bias."),
+    ("gm_recycling", "ss_085C_1v71", None, 0,
+     "The same two reads at the slow, hot corner."),
+    ("gm_recycling", "ff_000C_1v89", None, 0,
+     "The same two reads at the fast, cold corner."),
+    ("gm_recycling", "ss_000C_1v71", None, 0,
+     "The same two reads at the slow, cold corner."),
+    ("gain_open", "tt_025C_1v80", None, 0,
+     "Gain and offset at gain 4 read 2 ns after phase 2 falls, with the converter switch open, and their shift "
+     "from the read before it opens: what the converter's own sampling must cancel (R-3)."),
+    ("gain_open", "ss_085C_1v71", None, 0,
+     "The same read at the slow, hot corner."),
+    ("gain_open", "ff_000C_1v89", None, 0,
+     "The same read at the fast, cold corner."),
+    ("gain_open", "ss_000C_1v71", None, 0,
+     "The same read at the slow, cold corner."),
 ]
 
 CROSSINGS = [
