@@ -7,7 +7,7 @@ BUILD  := build
 RECORDS_OUT ?= $(BUILD)/records
 BENCHES := logic func gain settle dcgain pm_diff pm_cmfb idd startup
 
-.PHONY: all rtl layout layout-plot logic gmid records test check bench signoff clean
+.PHONY: all rtl layout layout-plot logic flow gmid records test check bench signoff clean
 
 all: rtl layout
 
@@ -24,6 +24,9 @@ $(BUILD)/rtl/hinro_ctrl.spice: $(BUILD)/rtl/hinro_ctrl.json tools/ctrl_spice.py
 
 logic:
 	$(PYTHON) benches/logic.py
+
+flow:
+	flow/run.sh
 
 # ---- Core layout ------------------------------------------------------------
 
