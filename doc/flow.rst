@@ -39,7 +39,7 @@ and the flow's own metrics, which must agree.
    * - Routing violations
      - 0
    * - Wall time of the flow
-     - 60 s
+     - 60 to 66 s
 
 At both corners the least setup slack is the 10 ns bound on g1 to its first
 stage, and the least hold slack is the reset synchroniser's second stage
