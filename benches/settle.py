@@ -144,10 +144,10 @@ def deck(periods, vdd, devices, t_end):
         ".control",
         "run",
         "wrdata settle.txt v(phi1) v(phi2) v(cp) v(cn) v(outp) v(outn)",
-        "wrdata devices.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
     ]
+    if vectors:
+        lines.append("wrdata devices.txt " + " ".join(vectors))
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -25,7 +25,7 @@ TIMEOUT = 7200          # seconds for one command
 # schematic core and once on the drawn and extracted core; cp, which no row
 # reads, and idd, whose row is at tt_025C_1v80 alone, at the four sign-off
 # corners.
-CORNER_BENCHES = ["settle", "gain", "dcgain", "pm_diff", "pm_cmfb", "idd", "func", "startup", "cp"]
+CORNER_BENCHES = ["settle", "gain", "dcgain", "pm_diff", "pm_cmfb", "idd", "func", "startup", "cp", "model"]
 SIGNOFF_CORNERS = "tt_025C_1v80,ss_085C_1v71,ff_000C_1v89,ss_000C_1v71"
 CORNERS_OF = {"cp": ["--corner", SIGNOFF_CORNERS], "idd": ["--corner", SIGNOFF_CORNERS]}
 MISMATCH_CORNER = "ss_000C_1v71"
