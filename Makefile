@@ -5,9 +5,9 @@
 PYTHON ?= python3
 BUILD  := build
 RECORDS_OUT ?= $(BUILD)/records
-BENCHES := logic func gain settle dcgain pm_diff pm_cmfb idd startup
+BENCHES := logic func gain settle dcgain pm_diff pm_cmfb idd startup model
 
-.PHONY: all rtl layout layout-plot logic flow gmid records test check bench signoff clean
+.PHONY: all rtl layout layout-plot logic flow gmid records plots test check bench signoff clean
 
 all: rtl layout
 
@@ -54,6 +54,12 @@ doc/plots/hinro_core_layout.png: $(LAYOUT)/hinro_core.gds tools/layout_plot.py
 
 gmid:
 	$(PYTHON) tools/gmid.py
+
+# ---- Datasheet curves -------------------------------------------------------
+
+# Reads the typical-corner runs that `make signoff` leaves in build/signoff.
+plots:
+	$(PYTHON) tools/plots.py
 
 # ---- Recorded runs outside CI -----------------------------------------------
 

@@ -178,3 +178,57 @@
      - 342.4 / 381.6
      - 344.3 / 381.2
      - 353.1 / 391.8
+   * - model.settle_err_pct
+     - 
+     - 1.903e-05 / 7.439e-05
+     - 0.0003755 / 0.0009868
+     - 1.839e-06 / 1.032e-05
+     - 4.794e-05 / 0.000141
+   * - model.tran_err_pct
+     - 
+     - 0.0002872 / 0.001208
+     - 0.0006464 / 0.0008058
+     - 0.0002354 / 0.001194
+     - 9.212e-05 / 0.0006751
+   * - model.agree_pct (model_agree)
+     - at most 0.02 %
+     - 0.0002682 / 0.001133
+     - 0.0002709 / 0.000181
+     - 0.0002336 / 0.001184
+     - 4.418e-05 / 0.0005341
+   * - model.agree_1pct
+     - 
+     - 0.1059 / 0.09367
+     - 0.1258 / 0.1302
+     - 0.1272 / 0.09887
+     - 0.002966 / 0.01678
+   * - model.agree_01pct
+     - 
+     - 0.01396 / 0.01258
+     - 0.02092 / 0.02186
+     - 0.0149 / 0.01168
+     - 0.002949 / 0.00646
+   * - model.noise_in_uv (noise_in_g4)
+     - at most 150 uV
+     - 136.4 / 136.2
+     - 141.2 / 139.7
+     - 140.2 / 140.7
+     - 127.1 / 125.3
+   * - model.sfdr_db (sfdr_model)
+     - at least 66 dB
+     - 92.36 / 92.08
+     - 83.62 / 83.37
+     - 95.24 / 94.93
+     - 94.9 / 94.63
+   * - model.gain_err_pct
+     - 
+     - 0.2182 / 0.2519
+     - 0.2793 / 0.3114
+     - 0.1994 / 0.2357
+     - 0.2072 / 0.2415
+   * - model.gain_sigma_pct
+     - 
+     - 0.02624 / 0.02624
+     - 0.02624 / 0.02624
+     - 0.02624 / 0.02624
+     - 0.02624 / 0.02624

@@ -115,7 +115,13 @@ the core as drawn in Magic and extracted with its wiring capacitance, which is
 what ``signoff run signoff/hinro.toml`` judges. The sampling network, clock
 generator and controller are simulated from their netlists in both, the first
 two with their estimated wire and bottom-plate loads. The limits are those of
-the specification. Each cell gives schematic / extracted.
+the specification. Each cell gives schematic / extracted. The model's rows
+(model.*) are the figures of the model bench, whose block simulations and
+transistor step ran on each of the two netlists. The runs of the model,
+gm_recycling and gain_open benches were made on this revision; the others
+were taken over from the records run of the previous revision with
+``--reuse``, because no circuit, bench deck or bench script that they run has
+changed since.
 
 The figures named after a row are judged by it: the row's limit holds at
 every corner, and the mismatch rows in every one of 30 seeds at
@@ -165,16 +171,207 @@ the +-10 mV held at the corners in 2, 6 and 8 seeds. This stands in
 signoff/pending; the margins above are from the same runs.
 
 The step response and the loop gain at tt_025C_1v80 are plotted in
-doc/plots/settle.png and doc/plots/loop.png (``python3 tools/plots.py`` after
-a sign-off run). The phase margin against the converter switch resistance,
-the phase-1 common-mode kick, the servo kick and each block's shortest bench
-at three crossings of the specification's ranges are recorded in
-doc/records.rst.
+doc/plots/settle.png and doc/plots/loop.png (``make plots`` after a sign-off
+run). The phase margin against the converter switch resistance, the phase-1
+common-mode kick, the servo kick and each block's shortest bench at three
+crossings of the specification's ranges are recorded in doc/records.rst.
 
-Noise, SFDR and the model's agreement with the transistors are not measured,
-because the model is not built yet. Noise of the clocked circuit will be an
-estimate from .noise plus kT (Cs + Cp) / Cs^2, because ngspice has no periodic
-noise analysis.
+4.1 Noise and distortion
+------------------------
+
+Noise and SFDR are estimates of the model (section 9), which takes its
+parameters from block simulations at each corner. ngspice has no periodic
+noise analysis, so the OTA's noise in phi2 is integrated from .noise of the
+held amplifier and the sampled terms are added as kT/C. The table below gives
+the input-referred terms at gain 4 in uV rms, on the extracted core, from
+doc/records.rst section 1.11 (``signoff sim signoff/hinro.toml model``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sampling, 2kT (Cs + Cp) / Cs^2
+     - Cc restore
+     - OTA in phi2
+     - Total (noise_in_g4, at most 150)
+     - SFDR (dB, at least 66)
+   * - tt_025C_1v80
+     - 106.7
+     - 36.9
+     - 76.1
+     - 136.2
+     - 92.1
+   * - ss_085C_1v71
+     - 107.5
+     - 37.0
+     - 81.2
+     - 139.7
+     - 83.4
+   * - ff_000C_1v89
+     - 111.8
+     - 38.7
+     - 76.2
+     - 140.7
+     - 94.9
+   * - ss_000C_1v71
+     - 94.2
+     - 32.9
+     - 75.7
+     - 125.3
+     - 94.6
+
+The sampling term is largest at ff_000C_1v89, where the low-capacitance
+corner leaves 0.87 pF of units per side, and the summing nodes' 382 to
+392 fF of parasitic add 18 to 20 % to it. The CMFB's refresh capacitors add 30 to 34 uV rms
+to the output common mode and nothing to the differential output. The OTA's
+input-referred density at tt_025C_1v80 is plotted in
+doc/plots/model_noise.png; the flicker part below 100 kHz adds about 5 % to
+the OTA term.
+
+SFDR is that of a full-scale 0.996 MHz sine at gain 4 through the model, 512
+coherent samples each read 0.2 ns before phi2 falls
+(doc/plots/model_sfdr.png). At tt_025C_1v80 the third harmonic sets it,
+and it comes from the
+OTA's gain falling with swing (doc/plots/model_gain_swing.png), which is
+least at ss_085C_1v71: 68.5 dB at zero and 64.8 dB at +-0.4 V. The model
+holds no capacitor voltage coefficient and no switch nonlinearity, so the
+figure is that of the OTA and the loop alone.
+
+The cells' mismatch (the kit's MIM matching parameter over the 125 fF cell's
+area, 0.06 % a cell) gives a gain sigma of 0.026 % at gain 4.
+
+4.2 Model against transistors
+-----------------------------
+
+The model's settling error from 40 to 47 ns into phi2 agrees with the
+transistors' within 0.0012 % of full scale at every corner (model_agree, at
+most 0.02 %). Both are near zero there, so the model also reports its error
+at the instants where the transistors' error falls to 1 % and to 0.1 %. The
+table below gives those instants and the model's error at them, on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors at 1 % (ns)
+     - Model there (%)
+     - Transistors at 0.1 % (ns)
+     - Model there (%)
+     - Error from 40 ns, model / transistors (%)
+   * - tt_025C_1v80
+     - 13.65
+     - 0.906
+     - 20.20
+     - 0.087
+     - 0.00007 / 0.0012
+   * - ss_085C_1v71
+     - 16.82
+     - 0.870
+     - 25.06
+     - 0.078
+     - 0.0010 / 0.0008
+   * - ff_000C_1v89
+     - 11.97
+     - 0.901
+     - 17.69
+     - 0.088
+     - 0.00001 / 0.0012
+   * - ss_000C_1v71
+     - 14.27
+     - 0.983
+     - 21.11
+     - 0.094
+     - 0.0001 / 0.0007
+
+Over the linear part of the step the model's error runs up to 13 % below the
+transistors' (doc/plots/model_settle.png), and in the first nanosecond its
+output moves further than theirs. From about 30 ns on, the transistors keep an error of about
+0.001 % that the model has not, a slow tail that the two-pole model leaves
+out. The loop gain that the model fits from 1 MHz to 500 MHz is plotted over
+the transistors' in doc/plots/model_loop.png; below 100 kHz the bench's 1 GH
+DC paths hold the transistors' loop gain down, and above 1 GHz the model has
+no third pole.
+
+4.3 Converter interface
+-----------------------
+
+The amplifier's output is the converter's input while the converter's switch
+is closed, and every figure above is read as phi2 begins to fall, with the
+switch still closed. When the switch opens, its channel charge lands on the
+converter's capacitor. The gain bench read 2 ns after phi2 falls
+(doc/records.rst, gain_open) shows what the converter's own sampling must
+cancel. It is given below on the extracted core, against the read with the
+switch closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, switch closed
+     - Gain, switch open
+     - Gain shift (%)
+     - Offset shift (mV)
+   * - tt_025C_1v80
+     - 3.9886
+     - 4.1951
+     - +5.18
+     - +0.0008
+   * - ss_085C_1v71
+     - 3.9872
+     - 4.1682
+     - +4.54
+     - +0.0018
+   * - ff_000C_1v89
+     - 3.9883
+     - 4.2333
+     - +6.14
+     - -0.0013
+   * - ss_000C_1v71
+     - 3.9898
+     - 4.1367
+     - +3.68
+     - +0.0029
+
+The injected charge depends on the level that each side passes, so it acts as
+a gain of 3.7 to 6.1 % and leaves the offset alone, because both sides kick
+alike. A converter that samples behind its own bottom-plate switch, or trims
+its gain, cancels it; one that does not sees a gain error of that size.
+
+4.4 Current recycling
+---------------------
+
+The PMOS pair, driven through Cc, adds its transconductance to the NMOS
+pair's for no more supply current. The recorded gm_recycling bench measures
+the OTA's Gm at gain 1 in a held phi2 with the pair driven and with its gates
+at AC ground at the same bias (doc/records.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gm, pair driven (mS)
+     - Gm, gates at AC ground (mS)
+     - Increase (%)
+   * - tt_025C_1v80
+     - 3.693
+     - 3.061
+     - 20.7
+   * - ss_085C_1v71
+     - 3.265
+     - 2.688
+     - 21.5
+   * - ff_000C_1v89
+     - 3.914
+     - 3.265
+     - 19.9
+   * - ss_000C_1v71
+     - 3.866
+     - 3.181
+     - 21.5
+
+The increase is k gm10 / gm1 with k of 0.66 to 0.75. Without it, the
+settling time constant at gain 4 would be about a fifth longer.
 
 5. Blocks
 =========
@@ -324,6 +521,12 @@ cap_mim_m3_1 per side.
        10th sample against the 15th
    * - logic
      - Icarus testbench of the controller against a reference model
+   * - flow
+     - the controller through the kit's stock OpenROAD flow, timed at its
+       slow and fast corners with a 5 % derate (section 8)
+   * - model
+     - the block simulations of the model, its phase equations and its own
+       transistor step at input CM 0.9 V (section 9)
    * - cp
      - the summing nodes' parasitic capacitance at gain 1 in a held phi2,
        from .ac at 10 MHz less the units' own capacitance; no row reads it
@@ -331,6 +534,10 @@ cap_mim_m3_1 per side.
      - recorded outside CI: the loop against the converter switch's
        resistance, a phase-1 CM charge kick on the outputs, and a 20 fC kick
        on vcmb in a held phase 1
+   * - gm_recycling, gain_open
+     - recorded outside CI: the OTA's Gm at gain 1 in a held phi2 with the
+       PMOS pair driven and with its gates at AC ground, and the gain bench
+       read 2 ns after phi2 falls, with the converter switch open
 
 The benches held in phi2 (dcgain, pm_diff and pm_cmfb) include the sampling
 network and the clock generator, and take the DC levels of the nodes that
@@ -344,19 +551,32 @@ the output CM of the held operating point less vocm.
 
 The output is read while the converter switch is still closed, because the
 charge that switch injects as it opens belongs to the converter's own
-sampling.
+sampling (section 4.3).
 
-Two planted faults are run by the sign-off on a copy of the tree.
-tests/faults/hinro_samp_unit_typo.patch types one 125 fF cell of the N
-side's gain-4 flip unit with a length of 5.755 um in place of 7.755 um, and
-the gain_err_g4 row catches it. tests/faults/hinro_core_output_short.patch
-lands the output risers of both sides on the outp track in the layout script,
-shorting outp and outn, and the LVS of signoff/hinro_core.toml catches it.
+Four planted faults are run by the sign-off, each on a copy of the tree. The
+table below lists them with the check that catches each.
 
-Not run yet: the Python model (noise, SFDR, model agreement, and the gain
-read after the converter's gate opens), the controller's OpenROAD flow
-(setup, hold, routing), the planted model and logic faults. These stand in
-signoff/pending.
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/hinro_samp_unit_typo.patch
+     - one 125 fF cell of the N side's gain-4 flip unit typed with a length
+       of 5.755 um in place of 7.755 um
+     - gain_err_g4
+   * - tests/faults/hinro_samp_sum_wire_unit.patch
+     - the wire estimate on sump typed 1.2p in place of 12f
+     - noise_in_g4, from the model
+   * - tests/faults/hinro_ctrl_second_stage.patch
+     - the second stage of the pin synchroniser loaded from the pins in
+       place of the first stage, so a code is adopted one edge early
+     - logic_bench
+   * - tests/faults/hinro_core_output_short.patch
+     - the output risers of both sides landed on the outp track in the
+       layout script, shorting outp and outn
+     - LVS in signoff/hinro_core.toml
 
 7. Layout
 =========
@@ -387,3 +607,189 @@ revision; the DC gain is that of section 4 (extracted). The extraction adds
 about 37.5 fF of wiring capacitance to each core input (22 fF of it to the
 PMOS-pair gate beside Cc), 118 to 119 fF to each output, 82 fF to cmc and
 28 fF to the tie node, in the extracted netlist of the records runs.
+
+.. include:: flow.rst
+
+9. Model
+========
+
+model/hinro.py is a behavioural model of one amplification phase at gain 4,
+written as the equations below. The sign-off runs it as the bench ``model``
+at every corner. Its parameters come from block simulations that it makes
+itself at the same corner, on the same netlists as the other benches (the
+extracted core in ``signoff run``), so no figure is carried over from another
+run. model/blocks.py writes and reads those simulations.
+
+9.1 Parameters
+--------------
+
+The table below lists each parameter and the simulation that gives it. The
+held deck is the amplifier at gain 4 held in phi2 with the converter load,
+built on benches/held_loop.inc as dcgain and pm_diff are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - Gm, and Gm with the PMOS gates at AC ground
+     - held deck, outputs at AC ground, differential output current over the
+       core's differential input at 1 MHz
+   * - k
+     - held deck, PMOS-gate swing over the core's input at 1 MHz
+   * - Cs, Cf, Cc, the converter's C
+     - .ac of one kit MIM cell of each size (reference deck); Cs is 8 and Cf
+       is 2 cells of 125 fF
+   * - Cp
+     - held deck, summing nodes at 10 MHz with the outputs at AC ground, less
+       Cs
+   * - A(v), the gain against swing
+     - held deck, a ramp of the output over about +-0.49 V, fitted by a
+       seventh-order polynomial of the core's input in its output, to +-0.44 V
+   * - C_a and tau2, the two poles
+     - held deck, loop gain by double injection at the core's inputs, fitted
+       from 1 MHz to 500 MHz with R and C of the converter held
+   * - R of the converter's switch
+     - held deck, converter voltage over output voltage from 10 to 300 MHz
+   * - I_N, the slewing current
+     - Gm with the PMOS gates grounded times Id/gm of the NMOS pair's devices
+       from the operating point
+   * - flip delay
+     - held deck's clocked run, phi2 to p2 at half supply
+   * - noise density
+     - held deck, .noise at the outputs from 100 Hz to 10 GHz, in the default
+       sparse solver
+   * - cell mismatch
+     - the kit's sw_mm_cmim over the square root of the cell's area, read from
+       the kit's global model parameters
+   * - CMFB capacitors
+     - sense and refresh MIM sizes found by their nets in the netlist, scaled
+       from the unit cell by area
+
+A lone res_high_po in the reference deck must give 4kTR of noise within
+20 %, or the model fails. The model fails as well on any missing, garbled or
+repeated simulation figure, on a ramp that does not reach +-0.44 V, and on
+a loop-gain fit that does not converge.
+
+9.2 Amplification phase
+-----------------------
+
+The differential quantities of one side's half circuit obey, after the flip
+switches close,
+
+   e = beta (G v_in - v_out),   beta = Cf / (Cs + Cp),   G = Cs / Cf
+
+   tau2 de2/dt = e - e2
+
+   C_a dv_out/dt = 2 I_N tanh(Gm (e2 - v_A(v_out)) / (2 I_N)) - (v_out - v_c) / R
+
+   C dv_c/dt = (v_out - v_c) / R
+
+where e is the summing nodes' differential voltage from charge conservation,
+e2 the OTA's drive behind its second pole, v_A(v) the input that holds the
+output at v (the polynomial whose slope is 1 / A(v)), v_c the converter's
+voltage and C its capacitance. The tanh limits the differential output
+current at 2 I_N, as both pairs steer fully. At phi2's rise the switch to
+the converter closes and the converter's held sample shares charge with the
+output, which the p1 tie left at zero; the flip switches close a flip delay
+later, and the output then moves by charge conservation at the output and
+summing nodes,
+
+   v_out+ = (C_o v_out- + Cf (1 - eta) v_in) / (C_o + Cf (1 - beta)),
+   eta = Cs / (Cs + Cp),   C_o = C_a - Cf (1 - beta).
+
+The settled output solves beta (G v_in - v) = v_A(v), so the static gain
+error carries the finite gain and its change with swing but not the
+switches' charge injection, which the model leaves out.
+
+9.3 Figures
+-----------
+
+The model prints the figures below. The step and the transistor step are
+-FS then +FS at gain 4 and input CM 0.9 V. The model's own transistor step is
+one ngspice run of benches/settle.py's deck with six periods at -FS and one
++FS phase held 150 ns, on the same netlist at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - settle_err_pct
+     - the model's largest error from 40 to 47 ns into phi2, % of the step
+   * - tran_err_pct
+     - the same for the model's own transistor step
+   * - agree_pct
+     - abs(settle_err_pct - tran_err_pct), the model_agree row
+   * - agree_1pct, agree_01pct
+     - the model's error at the last instant at which the transistors' error
+       is 1 % and 0.1 %, less 1 % and 0.1 %, in % of the step; no row
+   * - noise_in_uv
+     - the input-referred noise estimate at gain 4 (section 4.1), the
+       noise_in_g4 row
+   * - sfdr_db
+     - 512 samples of a full-scale 0.996 MHz sine (51 cycles, coherent), each
+       sample one phase of the model read 0.2 ns before phi2 falls, the
+       stretch row sfdr_model
+   * - gain_err_pct, gain_sigma_pct
+     - the model's static gain error, and the sigma of the gain at 4 from
+       the cells' mismatch; no row
+
+The input-referred noise is an estimate. ngspice has no periodic noise
+analysis and its devices are silent in a transient, so the OTA's noise in
+phi2 comes from .noise of the held deck, integrated at the outputs from
+100 Hz (the flicker band's lower edge, a monitor reading of about 10 ms) to
+10 GHz and divided by the closed-loop gain. The sampled terms are added to
+it as kT/C terms:
+
+   sampling: 2 kT (Cs + Cp) / Cs^2, both sides, with the extracted Cp
+
+   Cc restore: (2 kT k / Cc) (gm10 / Gm)^2 ((Cs + Cp) / Cs)^2,
+   gm10 = (Gm - Gm with the gates grounded) / k
+
+The CMFB's refresh capacitors sample kT Cr each, which moves cmc and with it
+only the output CM, by sqrt(kT Cr / 2) / (Cs_cmfb + Cr) rms. That figure is
+printed in the bench's log, and no differential term is added for it.
+
+10. Curves
+==========
+
+The plots in doc/plots are drawn by ``make plots`` (tools/plots.py) from the
+runs named in each plot's title, all at tt_025C_1v80 with the extracted core;
+the model's were drawn from the records run with ``python3 tools/plots.py
+--model-runs OUT/model_extracted/spec --model-run-name "make records"``,
+where OUT is the records run's folder. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Curve
+     - Run
+   * - settle.png
+     - -FS to +FS step at gain 4 and its error, three input CMs
+     - ``signoff run signoff/hinro.toml``, settle
+   * - loop.png
+     - loop gain at gain 1 with the converter load
+     - ``signoff run signoff/hinro.toml``, pm_diff
+   * - model_settle.png
+     - the model's step over the transistors', and both errors
+     - ``make records``, model on the extracted core
+   * - model_gain_swing.png
+     - the OTA's gain against differential output swing
+     - ``make records``, model
+   * - model_loop.png
+     - loop gain at gain 4, transistors and the model's two poles
+     - ``make records``, model
+   * - model_noise.png
+     - input-referred density of the OTA in phi2
+     - ``make records``, model
+   * - model_sfdr.png
+     - spectrum of a full-scale 0.996 MHz sine through the model
+     - ``make records``, model
+   * - gmid.png
+     - gm/Id and gm/gds of the kit's devices
+     - ``make gmid``
+   * - hinro_core_layout.png
+     - the core's layout
+     - ``make layout-plot``

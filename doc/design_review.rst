@@ -41,7 +41,8 @@ schematic / extracted where both matter.
      - LVT converter switch in the benches, loop held by the OTA's own output
        capacitance for a switch of 0 to 1 kOhm.
      - pm_diff at every corner; the recorded sweep of the switch resistance
-       (doc/records.rst sections 2 and 3).
+       (doc/records.rst sections 2 and 3); the model carries the switch's R,
+       83 to 369 Ohm read at each corner.
      - met: at least 74.8 / 74.3 deg; at least 67.4 deg for a switch of 0 to 1 kOhm at ss_000C_1v71 (extracted)
    * - DR-3
      - ss_085C_1v71: short channels needed for Gm leave about 53 dB of DC
@@ -118,9 +119,10 @@ schematic / extracted where both matter.
      - Noise at 85 C: the Cc restore adds 40 to 55 uV input-referred.
      - minor
      - Noise budget of 99 uV (kT/C), 60 uV (OTA) and 45 uV (Cc restore).
-     - model noise_in_uv with the Cc restore term. Not run: the model is not
-       built.
-     - open, comes with the model
+     - model noise_in_uv with the Cc restore term (2 kT k / Cc) (gm10 /
+       Gm)^2 ((Cs + Cp) / Cs)^2, at every corner.
+     - met: the Cc restore term is 32.9 to 38.7 uV and the total 125.3 to
+       140.7 uV on the extracted core (datasheet section 4.1)
    * - DR-12
      - A settling error read only at 40 ns is zero for a ringing response
        that crosses its final value there.
@@ -162,9 +164,11 @@ schematic / extracted where both matter.
      - minor
      - Keep the read instant as phi2 begins to fall; state in the datasheet
        what the converter's own sampling must cancel.
-     - A recorded gain run read after the gate opens. Not run yet: it comes
-       with the model and the datasheet's model figures.
-     - open; in signoff/pending (gain_after_open)
+     - gain_open, the gain bench read 2 ns after phi2 falls, recorded at
+       the four corners (doc/records.rst); datasheet section 4.3.
+     - closed: the gain reads 3.7 to 6.1 % high with the switch open and the
+       offset moves by less than 3 uV; the datasheet states what the
+       converter's sampling must cancel
    * - R-4
      - dcgain, pm_cmfb and pm_diff set the floating nodes' DC through a
        controlled source between the CMFB and the OTA outputs, so the output
@@ -192,8 +196,12 @@ schematic / extracted where both matter.
      - The model uses kT (Cs + Cp) / Cs^2; the extracted Cp is printed and
        held at 0.35 pF or less.
      - cp on both netlists at the four corners (doc/records.rst section
-       1.10); model noise_in_uv, not run: the model is not built.
-     - not met: 342 to 353 / 381 to 392 fF; in signoff/pending (summing_node_cp)
+       1.10); model noise_in_uv at every corner with the Cp that it reads
+       itself.
+     - closed for noise: noise_in_g4 is met at every corner with the
+       extracted Cp (at most 140.7 uV, 127.1 to 141.2 uV on the schematic);
+       the 0.35 pF aim is not met (381.5 to 392.1 fF extracted) and stays in
+       signoff/pending (summing_node_cp)
 
 2. Review of the servo CMFB
 ===========================

@@ -337,3 +337,46 @@ conditioned. For the clocked run the paths are now 1 uH and open through
 again after it. The six cases then read as before the shunt was kept, for
 example 70.805 dB for dcgain at ff_000C_1v89 on the extracted core and
 98.6 degrees for pm_cmfb at ss_085C_1v71.
+
+1.33 Model's noise run with no spectrum
+---------------------------------------
+
+The first block deck of the model printed no noise figure: ngspice wrote no
+plot at all for .noise while a save list was in force, and the deck's save
+list held only the nodes that the other analyses read. The deck now clears
+the list (``delete all``) before the noise runs and sets it again after them.
+Each noise run leaves its spectrum in the plot before the current one, which
+is read with ``setplot previous``.
+
+1.34 Device currents read at half
+---------------------------------
+
+The model first took the slewing current from the NMOS input devices' own
+@m[id]. At tt_025C_1v80 the two devices read 202 uA together and the NMOS
+tail 192 uA, while the supply carried 514 uA with a bias of about 100 uA, so
+the tail had to carry about 400 uA. The devices' @m[gm] read low by the same
+factor: the Gm measured at the core's pins (3.69 mS) is 0.966 (gm1 + k gm10)
+only with the read gm taken as one device's. The model now takes the ratio
+Id/gm from the devices, which the factor leaves alone, and the gm itself from
+the Gm measured with the PMOS-pair gates at AC ground (3.06 mS), so I_N is
+194 uA.
+
+1.35 Model's gain ramp stopping at its start
+--------------------------------------------
+
+The model's ramp of the gain against swing, first a transient through the
+held loop at gain 4 from the held operating point with the DC paths closed
+through 1 GH, as dcgain does it, stopped on "Timestep too small" within
+10 ps of its start on the schematic core at ss_085C_1v71 and on the
+extracted core at ff_000C_1v89 (``make records``, model_schematic and
+model_extracted), and on copies of the tree with 12 pF or 1.2 pF on one
+summing node. Gear integration, a 1 ns step limit, an operating point just
+before it, the slower ramp of dcgain and moving the reference cells to a
+deck of their own each mended one case and left another. Opening the paths
+through 1 GOhm for the ramp alone left its start to an open-loop operating
+point, and the output then sat 0.6 V off centre at ss_085C_1v71. The ramp is
+now a deck of its own that starts in phase 1, runs six clocked periods with
+the paths open through 1 GOhm and 1 uH as the clocked run of held_loop.inc
+does (section 1.32), holds the sixth phi2 and ramps the output from there.
+The copy with 1.2 pF then gave its figures (noise 175.5 uV at
+tt_025C_1v80), and the ramp sits centred on the swing at every corner.

@@ -582,6 +582,129 @@ Extracted: ``signoff sim signoff/hinro.toml cp --samples 0 --corner tt_025C_1v80
      - 391.83
 
 
+1.11 model
+----------
+
+Schematic: ``signoff sim signoff/hinro.toml model --samples 0 --schematic -j 4 --out /tmp/w/records/model_schematic``, 125 s on 4 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - settle_err_pct
+     - tran_err_pct
+     - agree_pct
+     - agree_1pct
+     - agree_01pct
+     - noise_in_uv
+     - sfdr_db
+     - gain_err_pct
+     - gain_sigma_pct
+   * - tt_025C_1v80
+     - 1.9029e-05
+     - 0.00028719
+     - 0.00026817
+     - 0.10594
+     - 0.013962
+     - 136.38
+     - 92.355
+     - 0.21815
+     - 0.026243
+   * - ss_085C_1v71
+     - 0.00037554
+     - 0.00064643
+     - 0.00027089
+     - 0.12581
+     - 0.020917
+     - 141.19
+     - 83.624
+     - 0.27935
+     - 0.026243
+   * - ff_000C_1v89
+     - 1.839e-06
+     - 0.00023542
+     - 0.00023358
+     - 0.12723
+     - 0.014896
+     - 140.2
+     - 95.236
+     - 0.19941
+     - 0.026243
+   * - ss_000C_1v71
+     - 4.7938e-05
+     - 9.2123e-05
+     - 4.4185e-05
+     - 0.0029661
+     - 0.0029488
+     - 127.11
+     - 94.899
+     - 0.20718
+     - 0.026243
+
+- noise_in_g4: met on the schematic: 141.191 uV (at most 150) at ss_085C_1v71; 4 values from 127.11 to 141.19
+- model_agree: met on the schematic: 0.000270894 % (at most 0.02) at ss_085C_1v71; 4 values from 4.4185e-05 to 0.00027089
+- sfdr_model: met on the schematic: 83.6235 dB (at least 66) at ss_085C_1v71; 4 values from 83.624 to 95.236
+
+Extracted: ``signoff sim signoff/hinro.toml model --samples 0 -j 4 --out /tmp/w/records/model_extracted``, 226 s on 4 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - settle_err_pct
+     - tran_err_pct
+     - agree_pct
+     - agree_1pct
+     - agree_01pct
+     - noise_in_uv
+     - sfdr_db
+     - gain_err_pct
+     - gain_sigma_pct
+   * - tt_025C_1v80
+     - 7.4394e-05
+     - 0.0012075
+     - 0.0011331
+     - 0.093671
+     - 0.012584
+     - 136.17
+     - 92.078
+     - 0.25192
+     - 0.026243
+   * - ss_085C_1v71
+     - 0.00098676
+     - 0.00080576
+     - 0.000181
+     - 0.13024
+     - 0.021864
+     - 139.74
+     - 83.374
+     - 0.31143
+     - 0.026243
+   * - ff_000C_1v89
+     - 1.0317e-05
+     - 0.0011944
+     - 0.0011841
+     - 0.098873
+     - 0.01168
+     - 140.71
+     - 94.933
+     - 0.23571
+     - 0.026243
+   * - ss_000C_1v71
+     - 0.00014104
+     - 0.0006751
+     - 0.00053406
+     - 0.01678
+     - 0.00646
+     - 125.26
+     - 94.63
+     - 0.24151
+     - 0.026243
+
+- noise_in_g4: met on the schematic: 140.711 uV (at most 150) at ff_000C_1v89; 4 values from 125.26 to 140.71
+- model_agree: met on the schematic: 0.00118409 % (at most 0.02) at ff_000C_1v89; 4 values from 0.000181 to 0.0011841
+- sfdr_model: met on the schematic: 83.3745 dB (at least 66) at ss_085C_1v71; 4 values from 83.374 to 94.933
+
 2. pm_sweep at tt_025C_1v80
 ===========================
 
@@ -754,15 +877,159 @@ The run was ``signoff sim records/hinro_records.toml settle --corner ff_000C_1v8
 - mc_settle: met on the schematic: 0.00387946 % (at most 0.1) at ff_000C_1v89 sample 11; 30 values from 0.00069669 to 0.0038795
 - mc_saturation: met on the schematic: 76.5321 mV (at least 0) at ff_000C_1v89 sample 10; 30 values from 76.532 to 98.665
 
-9. Crossings
-============
+9. gm_recycling at tt_025C_1v80
+===============================
+
+The OTA's Gm at gain 1 in a held phase 2, with the PMOS pair driven through Cc and with its gates at AC ground at the same bias.
+The run was ``signoff sim records/hinro_records.toml gm_recycling --corner tt_025C_1v80 --samples 0 -j 1 --out /tmp/w/records/run7_gm_recycling_tt_025C_1v80``, 55 s on 1 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm_ms
+     - gm_grounded_ms
+     - gain_pct
+   * - 3.6928
+     - 3.0606
+     - 20.658
+
+10. gm_recycling at ss_085C_1v71
+================================
+
+The same two reads at the slow, hot corner.
+The run was ``signoff sim records/hinro_records.toml gm_recycling --corner ss_085C_1v71 --samples 0 -j 1 --out /tmp/w/records/run8_gm_recycling_ss_085C_1v71``, 54 s on 1 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm_ms
+     - gm_grounded_ms
+     - gain_pct
+   * - 3.2645
+     - 2.6875
+     - 21.471
+
+11. gm_recycling at ff_000C_1v89
+================================
+
+The same two reads at the fast, cold corner.
+The run was ``signoff sim records/hinro_records.toml gm_recycling --corner ff_000C_1v89 --samples 0 -j 1 --out /tmp/w/records/run9_gm_recycling_ff_000C_1v89``, 59 s on 1 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm_ms
+     - gm_grounded_ms
+     - gain_pct
+   * - 3.9138
+     - 3.2653
+     - 19.86
+
+12. gm_recycling at ss_000C_1v71
+================================
+
+The same two reads at the slow, cold corner.
+The run was ``signoff sim records/hinro_records.toml gm_recycling --corner ss_000C_1v71 --samples 0 -j 1 --out /tmp/w/records/run10_gm_recycling_ss_000C_1v71``, 53 s on 1 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm_ms
+     - gm_grounded_ms
+     - gain_pct
+   * - 3.8659
+     - 3.1812
+     - 21.523
+
+13. gain_open at tt_025C_1v80
+=============================
+
+Gain and offset at gain 4 read 2 ns after phase 2 falls, with the converter switch open, and their shift from the read before it opens: what the converter's own sampling must cancel (R-3).
+The run was ``signoff sim records/hinro_records.toml gain_open --corner tt_025C_1v80 --samples 0 -j 1 --out /tmp/w/records/run11_gain_open_tt_025C_1v80``, 88 s on 1 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain
+     - err_pct
+     - offset_mv
+     - gain_shift_pct
+     - offset_shift_mv
+   * - 4.1951
+     - 4.8777
+     - 0.0069082
+     - 5.1767
+     - 0.00077477
+
+14. gain_open at ss_085C_1v71
+=============================
+
+The same read at the slow, hot corner.
+The run was ``signoff sim records/hinro_records.toml gain_open --corner ss_085C_1v71 --samples 0 -j 1 --out /tmp/w/records/run12_gain_open_ss_085C_1v71``, 87 s on 1 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain
+     - err_pct
+     - offset_mv
+     - gain_shift_pct
+     - offset_shift_mv
+   * - 4.1682
+     - 4.2058
+     - 0.018766
+     - 4.5412
+     - 0.0017935
+
+15. gain_open at ff_000C_1v89
+=============================
+
+The same read at the fast, cold corner.
+The run was ``signoff sim records/hinro_records.toml gain_open --corner ff_000C_1v89 --samples 0 -j 1 --out /tmp/w/records/run13_gain_open_ff_000C_1v89``, 84 s on 1 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain
+     - err_pct
+     - offset_mv
+     - gain_shift_pct
+     - offset_shift_mv
+   * - 4.2333
+     - 5.8336
+     - 0.0035927
+     - 6.1444
+     - -0.0013074
+
+16. gain_open at ss_000C_1v71
+=============================
+
+The same read at the slow, cold corner.
+The run was ``signoff sim records/hinro_records.toml gain_open --corner ss_000C_1v71 --samples 0 -j 1 --out /tmp/w/records/run14_gain_open_ss_000C_1v71``, 79 s on 1 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain
+     - err_pct
+     - offset_mv
+     - gain_shift_pct
+     - offset_shift_mv
+   * - 4.1367
+     - 3.4175
+     - 0.0008845
+     - 3.6814
+     - 0.0028546
+
+17. Crossings
+=============
 
 Each block's shortest bench is run once at each crossing of the
 specification's ranges that the four sign-off corners leave out. Each table
 gives the figures and what the sign-off found against the locked rows.
 
-9.1 ff_085C_1v71
-----------------
+17.1 ff_085C_1v71
+-----------------
 
 Fast devices, hot, low supply, low passives. The runs were:
 
@@ -800,8 +1067,8 @@ Fast devices, hot, low supply, low passives. The runs were:
      - err_pct 0.20571
      - function_tt met on the schematic: 0.205711 % (at most 1.5); function met on the schematic: 0.205711 % (at most 1.5)
 
-9.2 ss_000C_1v71_rclow
-----------------------
+17.2 ss_000C_1v71_rclow
+-----------------------
 
 Slow devices, cold, low supply, low passives. The runs were:
 
@@ -839,8 +1106,8 @@ Slow devices, cold, low supply, low passives. The runs were:
      - err_pct 0.16323
      - function_tt met on the schematic: 0.163228 % (at most 1.5); function met on the schematic: 0.163228 % (at most 1.5)
 
-9.3 ff_000C_1v89_rchigh
------------------------
+17.3 ff_000C_1v89_rchigh
+------------------------
 
 Fast devices, cold, high supply, high passives. The runs were:
 
@@ -878,7 +1145,7 @@ Fast devices, cold, high supply, high passives. The runs were:
      - err_pct 0.13859
      - function_tt met on the schematic: 0.138586 % (at most 1.5); function met on the schematic: 0.138586 % (at most 1.5)
 
-10. Bench times
+18. Bench times
 ===============
 
 Wall time of each bench of section 1 at its rows' corners, each corner or
@@ -971,4 +1238,12 @@ machine. A time is that of the whole command, netlisting included.
    * - cp
      - extracted
      - 47
+     - 4
+   * - model
+     - schematic
+     - 125
+     - 4
+   * - model
+     - extracted
+     - 226
      - 4

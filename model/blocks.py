@@ -113,24 +113,9 @@ Vgroundp groundp 0 0
 Cgroundn outn groundn 1e-18
 Vgroundn groundn 0 0
 
-* ---- reference cells: unit, coupling and converter capacitors ----
-iunit  0 unit  dc 0 ac 1
-XCunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-Lunit  unit 0 1g
-iconv  0 conv  dc 0 ac 1
-XCconv conv 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Lconv  conv 0 1g
-icoup  0 coup  dc 0 ac 1
-XCcoup coup 0 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-Lcoup  coup 0 1g
-
-* ---- a poly resistor alone, to see that it makes noise ----
-ipoly  0 poly dc 10u ac 0
-XRpoly poly 0 vss sky130_fd_pr__res_high_po w=0.35 l=1.3
-
 .control
-save v(breakp) v(breakn) v(vocm_r) v(cp) v(cn) i(vzp) i(vzn) i(vgroundp) i(vgroundn) v(unit) v(conv) v(coup)
-save v(poly) {save_devices}
+save v(breakp) v(breakn) v(vocm_r) v(cp) v(cn) i(vzp) i(vzn) i(vgroundp) i(vgroundn)
+save {save_devices}
 * the clocked run of held_loop.inc is the current plot
 let half = @vsupply[dc]/2
 meas tran flip_delay trig v(phi2_r) val=$&half rise=5 targ v(p2) val=$&half rise=5
@@ -139,8 +124,6 @@ op
 let vocm_err_mv = 1000*((v(outp) + v(outn))/2 - v(vocm_r))
 echo "vocm_err_mv = $&vocm_err_mv"
 {chr(10).join(gm_lines)}
-let poly_ohm = v(poly)/10u
-echo "poly_ohm = $&poly_ohm"
 
 * ---- loop gain, double injection at the core's inputs ----
 alter vzp acmag=0.5
@@ -177,39 +160,7 @@ delete all
 noise v(outp,outn) vzp dec 20 100 10g
 setplot previous
 wrdata noise.txt onoise_spectrum inoise_spectrum
-noise v(poly) ipoly lin 2 1k 2k
-setplot previous
-let poly_noise = onoise_spectrum[0]
-echo "poly_noise = $&poly_noise"
-save v(outp) v(outn) v(breakp) v(breakn) v(sump) v(sumn) v(xcore.xota.pgp) v(xcore.xota.pgn) i(vgroundp) i(vgroundn) v(unit) v(conv) v(coup)
-
-* ---- gain against swing, a ramp through the held loop ----
-* The DC paths are opened through 1 GOhm and 1 uH for the ramp, as for the
-* clocked run. With them closed through 1 GH the ramp stopped on "Timestep
-* too small" within a picosecond of its start when the summing nodes were
-* unequal. 1 GOhm on 1.4 pF holds a level for over a millisecond.
-foreach path lsump lsumn lgatep lgaten lsensep lsensen lhold4 lhold3 lhold2 lhold1
-  alter $path = 1u
-end
-foreach path rsump rsumn rgatep rgaten rsensep rsensen rhold4 rhold3 rhold2 rhold1
-  alter $path = 1e9
-end
-alter @vzp[pwl] = [ 0 0 2u 0.06 12u -0.06 ]
-alter @vzn[pwl] = [ 0 0 2u -0.06 12u 0.06 ]
-tran 4n 12u 2u
-let vod = v(outp) - v(outn)
-let vid = v(breakn) - v(breakp)
-wrdata ramp.txt vod vid
-alter @vzp[pwl] = [ 0 0 2u 0 12u 0 ]
-alter @vzn[pwl] = [ 0 0 2u 0 12u 0 ]
-
-* ---- paths closed again, u0b's hold path open as it flips at gain 4 ----
-foreach path lsump lsumn lgatep lgaten lsensep lsensen lhold4 lhold3 lhold2 lhold1
-  alter $path = 1g
-end
-foreach path rsump rsumn rgatep rgaten rsensep rsensen rhold3 rhold2 rhold1
-  alter $path = 1
-end
+save v(outp) v(outn) v(breakp) v(breakn) v(sump) v(sumn) v(xcore.xota.pgp) v(xcore.xota.pgn) i(vgroundp) i(vgroundn)
 
 * ---- Gm and Cp with the outputs at AC ground ----
 alter cgroundp = 1
@@ -240,16 +191,127 @@ alter @izn[acphase]=180
 ac lin 1 10meg 10meg
 let omega = 2*pi*10e6
 let node_f = real(imag(1/(v(sump) - v(sumn)))/omega)
-let unit_f = real(imag(1/v(unit))/omega)
-let conv_f = real(imag(1/v(conv))/omega)
-let coup_f = real(imag(1/v(coup))/omega)
 echo "node_f = $&node_f"
-echo "unit_f = $&unit_f"
-echo "conv_f = $&conv_f"
-echo "coup_f = $&coup_f"
 .endc
 .end
 """, flat)
+
+
+# ---- gain against swing ----------------------------------------------------------
+
+RAMP_START = 2.6e-6     # s, the ramp runs from here
+RAMP_END = 12.6e-6
+RAMP_DRIVE = 0.06       # V on each series source, past full scale at gain 4
+PATHS = ["sump", "sumn", "gatep", "gaten", "sensep", "sensen", "hold4", "hold3", "hold2", "hold1"]
+
+
+def held_clocks(vdd, periods=6, period=100e-9, edge=0.2e-9):
+    """PWL clocks of held_loop.inc that stop in the last period's phi2."""
+    phi1, phi2 = [(0.0, vdd)], [(0.0, 0.0)]
+    for k in range(periods):
+        start = k * period
+        if k:
+            phi1 += [(start - edge / 2, 0.0), (start + edge / 2, vdd)]
+        phi1 += [(start + 47e-9 - edge / 2, vdd), (start + 47e-9 + edge / 2, 0.0)]
+        phi2 += [(start + 50e-9 - edge / 2, 0.0), (start + 50e-9 + edge / 2, vdd)]
+        if k < periods - 1:
+            phi2 += [(start + 97e-9 - edge / 2, vdd), (start + 97e-9 + edge / 2, 0.0)]
+    text = lambda points, flip: " ".join(f"{time * 1e9:.2f}n {vdd - level if flip else level:g}" for time, level in points)
+    return (f"vphi1   phi1  0   pwl({text(phi1, False)})",
+            f"vphi2   phi2  0   pwl({text(phi2, False)})",
+            f"vphi2b  phi2b 0   pwl({text(phi2, True)})")
+
+
+def ramp_deck(header, netlist, flat, vdd):
+    """Six clocked periods, then phi2 held while the output is ramped across its swing.
+
+    One transient with the DC paths open through 1 GOhm and 1 uH, as in the
+    clocked run of held_loop.inc. Ramped from an operating point with the
+    paths closed through 1 GH, the run stopped on "Timestep too small" within
+    10 ps of its start at some corners and on unequal summing nodes.
+    """
+    flips = "\n".join(f"{name} {name[1:]} 0 {vdd if high else 0}" for name, high in GAIN4_FLIPS.items())
+    loop = held_loop(flat)
+    loop = loop[:loop.index("* Clocked run and held phi2")]
+    clocks = held_clocks(vdd)
+    lines = []
+    for line in loop.splitlines():
+        words = line.split()
+        if words[:1] and words[0] in ("vphi1", "vphi2", "vphi2b"):
+            line = clocks[("vphi1", "vphi2", "vphi2b").index(words[0])]
+        elif words[:1] and words[0].lower().startswith("l") and words[-1] == "1g":
+            line = line[: line.rindex("1g")] + "1u"
+        lines.append(line)
+    alters = "\n".join(f"alter v{path} dc = v({node})" for path, node in zip(PATHS, [
+        "sump", "sumn", "xcore.xota.pgp", "xcore.xota.pgn", "outp", "outn",
+        "xsamp.bottom_p0b", "xsamp.bottom_p3", "xsamp.bottom_p2", "xsamp.bottom_p1"]))
+    alters = alters.replace("alter vsensep dc = v(outp)", "alter vsensep dc = v(outp) - v(xcore.cmc)")
+    alters = alters.replace("alter vsensen dc = v(outn)", "alter vsensen dc = v(outn) - v(xcore.cmc)")
+    drive = f"0 0 {RAMP_START * 1e6 - 2:g}u 0 {RAMP_START * 1e6:g}u {{0}} {RAMP_END * 1e6:g}u {{1}}"
+    return inner_nets(f"""* model ramp, gain 4 held in phi2
+.include {header}
+.include {netlist}
+.include {ROOT / 'benches' / 'converter_load.inc'}
+{flips}
+{chr(10).join(lines)}
+
+.control
+save v(outp) v(outn) v(breakp) v(breakn) v(sump) v(sumn) v(xcore.xota.pgp) v(xcore.xota.pgn) v(xcore.cmc)
+save v(xsamp.bottom_p0b) v(xsamp.bottom_p3) v(xsamp.bottom_p2) v(xsamp.bottom_p1)
+option gshunt=1e-12
+op
+{alters}
+alter @vzp[pwl] = [ {drive.format(RAMP_DRIVE, -RAMP_DRIVE)} ]
+alter @vzn[pwl] = [ {drive.format(-RAMP_DRIVE, RAMP_DRIVE)} ]
+tran 0.2n {RAMP_END * 1e6:g}u {RAMP_START * 1e6:g}u 1n
+let vod = v(outp) - v(outn)
+let vid = v(breakn) - v(breakp)
+wrdata ramp.txt vod vid
+.endc
+.end
+""", flat)
+
+
+def reference_deck(header):
+    """The kit's capacitors of the unit, Cc and converter sizes, and one poly resistor."""
+    return f"""* model reference cells
+.include {header}
+
+* ---- capacitors, each on 1 GH for its DC ----
+iunit  0 unit  dc 0 ac 1
+XCunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
+Lunit  unit 0 1g
+iconv  0 conv  dc 0 ac 1
+XCconv conv 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Lconv  conv 0 1g
+icoup  0 coup  dc 0 ac 1
+XCcoup coup 0 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+Lcoup  coup 0 1g
+
+* ---- a poly resistor, to see that it makes noise ----
+vground vss 0 0
+ipoly  0 poly dc 10u ac 0
+XRpoly poly 0 vss sky130_fd_pr__res_high_po w=0.35 l=1.3
+
+.control
+op
+let poly_ohm = v(poly)/10u
+echo "poly_ohm = $&poly_ohm"
+ac lin 1 10meg 10meg
+let omega = 2*pi*10e6
+let unit_f = real(imag(1/v(unit))/omega)
+let conv_f = real(imag(1/v(conv))/omega)
+let coup_f = real(imag(1/v(coup))/omega)
+echo "unit_f = $&unit_f"
+echo "conv_f = $&conv_f"
+echo "coup_f = $&coup_f"
+noise v(poly) ipoly lin 2 1k 2k
+setplot previous
+let poly_noise = onoise_spectrum[0]
+echo "poly_noise = $&poly_noise"
+.endc
+.end
+"""
 
 
 # ============================================================================
@@ -373,9 +435,12 @@ def simulate_blocks(folder, header, netlist, vdd, temp_c):
     flat = core_is_flat(text)
     devices = ota_devices(text)
     log = run_ngspice(folder, "blocks", block_deck(header, netlist, flat, devices, vdd))
-    names = ["vocm_err_mv", "flip_delay", "poly_ohm", "poly_noise", "gm_re", "gm_im", "coupling", "gm_nmos", "node_f", "unit_f", "conv_f", "coup_f"]
+    names = ["vocm_err_mv", "flip_delay", "gm_re", "gm_im", "coupling", "gm_nmos", "node_f"]
     names += [f"{kind}_{role}" for role in devices for kind in ("gm", "id")]
     values = figures(log, names)
+    run_ngspice(folder, "ramp", ramp_deck(header, netlist, flat, vdd))
+    log = run_ngspice(folder, "reference", reference_deck(header))
+    values.update(figures(log, ["poly_ohm", "poly_noise", "unit_f", "conv_f", "coup_f"]))
     blocks = Blocks(temp_k=temp_c + 273.15)
     blocks.gm_devices = {role: values[f"gm_{role}"] for role in devices}
     blocks.id_devices = {role: values[f"id_{role}"] for role in devices}

@@ -35,7 +35,7 @@ UNIT_SIDE = 7.755         # um, one cell
 PHASE = 47e-9             # amplification phase, 50 % to 50 %
 READ = 40e-9              # settling judged from here to the phase's end
 READ_EARLY = 0.2e-9       # converter read before phi2 falls
-SWING = 0.45              # V differential, the gain curve's reach past full scale
+SWING = 0.44              # V differential, the gain curve's reach past full scale
 
 # ---- model runs ------------------------------------------------------------------
 FIT_BAND = (1e6, 5e8)     # Hz, where the loop gain is fitted

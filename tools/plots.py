@@ -5,6 +5,7 @@
 # Reads what `signoff run signoff/hinro.toml` leaves under build/signoff and
 # writes small PNGs to doc/plots. Each plot names the run that made it.
 
+import argparse
 import json
 import sys
 from pathlib import Path
@@ -80,11 +81,13 @@ def loop_plot():
 # Model
 # ============================================================================
 
-MODEL_TITLE = f"signoff run, model bench, gain 4, extracted core, {CORNER}"
+MODEL_TITLE = "{run}, model bench, gain 4, extracted core, " + CORNER
 
 
-def model_run():
-    return json.loads((RUNS / "model" / CORNER / "model" / "model.json").read_text())
+def model_run(runs, name):
+    global MODEL_TITLE
+    MODEL_TITLE = MODEL_TITLE.format(run=name)
+    return json.loads((runs / "model" / CORNER / "model" / "model.json").read_text())
 
 
 def model_step_plot(run):
@@ -180,11 +183,15 @@ def model_sfdr_plot(run):
     figure.savefig(PLOTS / "model_sfdr.png", dpi=90)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet curves from the typical-corner runs.")
+    parser.add_argument("--model-runs", default=str(RUNS), help="spec folder of the run that holds the model bench")
+    parser.add_argument("--model-run-name", default="signoff run", help="the run's name for the model plots' titles")
+    args = parser.parse_args(argv)
     PLOTS.mkdir(parents=True, exist_ok=True)
     settle_plot()
     loop_plot()
-    run = model_run()
+    run = model_run(Path(args.model_runs), args.model_run_name)
     model_step_plot(run)
     model_gain_plot(run)
     model_loop_plot(run)

@@ -40,11 +40,12 @@ their transistors. spice/hinro_pga.spice wires the leaves together.
 ## Results
 
 Every figure below is from doc/records.rst section 1, where `make records`
-ran each bench of the sign-off at its rows' corners on this revision, once
-with the core's schematic and once with the core as drawn and extracted,
-which is what `signoff run signoff/hinro.toml` judges. The worst corner of
-the extracted core is named; the mismatch rows are the worst of 30 seeds at
-ss_000C_1v71. No figure is from the model.
+ran each bench of the sign-off at its rows' corners, once with the core's
+schematic and once with the core as drawn and extracted, which is what
+`signoff run signoff/hinro.toml` judges. The worst corner of the extracted
+core is named; the mismatch rows are the worst of 30 seeds at ss_000C_1v71.
+Noise and SFDR are estimates of the model (doc/datasheet.rst section 9),
+which takes its parameters from block simulations on the same netlists.
 
 | row | limit | extracted core, worst | where | schematic core, worst |
 |---|---|---|---|---|
@@ -56,27 +57,30 @@ ss_000C_1v71. No figure is from the model.
 | pm_cmfb, CMFB loop | at least 45 deg | 98.6 deg | ss_085C_1v71 | 93.8 deg |
 | mc_settle, 30 seeds at ss_000C_1v71 | at most 0.1 % | 0.0053 % | seed 11 | 0.0016 % |
 | mc_saturation, 30 seeds at ss_000C_1v71 | at least 0 mV | 81.7 mV | seed 18 | 77.8 mV |
+| noise_in_g4, model estimate | at most 150 uV | 140.7 uV | ff_000C_1v89 | 141.2 uV |
+| model_agree, settling error from 40 ns | at most 0.02 % | 0.0012 % | ff_000C_1v89 | 0.00027 % |
+| sfdr_model (stretch), model | at least 66 dB | 83.4 dB | ss_085C_1v71 | 83.6 dB |
 | idd_tt, supply current | at most 1.1 mA | 0.534 mA | tt_025C_1v80 | 0.530 mA |
 | function_tt | at most 1.5 % FS | 0.16 % | tt_025C_1v80 | 0.11 % |
 | function, every corner | at most 1.5 % FS | 0.18 % | ss_085C_1v71 | 0.13 % |
 | startup, 10th sample | at most 0.1 % FS | 0.00045 % | ss_000C_1v71 | 0.00029 % |
 | logic_bench, mismatches | 0 | 0 | Icarus | RTL |
 | logic_reset, unknown outputs | 0 | 0 | Icarus | RTL |
-| noise_in_g4 | at most 150 uV | not measured | | model not built |
-| model_agree | at most 0.02 % | not measured | | model not built |
-| sfdr_model (stretch) | at least 66 dB | not measured | | model not built |
-| logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | not measured | | flow not run |
+| logic_setup, setup slack | at least 0 ns | 8.765 ns | slow | routed |
+| logic_hold, hold slack | at least 0 ns | 0.202 ns | fast | routed |
+| logic_route, routing violations | 0 | 0 | | routed |
 
-The logic rows come from the Icarus testbench that `signoff run` runs in CI,
-and dc_gain_core is the dcgain bench on the extracted core alone, as
-signoff/hinro_core.toml runs it. In CI both configurations give SIGNOFF OPEN
-or PASS: every transistor-level row is met with the extracted core at every
-corner, and the rows of the model and of the controller's OpenROAD flow stand
-in signoff/pending because those parts are not built. The core's DRC, LVS and
-extraction are clean, and its area is 15 450 um2 (doc/datasheet.rst section
-7). signoff/pending also lists two design targets that are not met: the
-summing nodes' 381 to 392 fF of parasitic capacitance against 350 fF, and the
-phase-2 output CM beyond +-10 mV in some mismatch seeds.
+The logic rows come from the Icarus testbench and the controller's OpenROAD
+flow (`signoff sim signoff/hinro.toml flow`), which CI runs, and
+dc_gain_core is the dcgain bench on the extracted core alone, as
+signoff/hinro_core.toml runs it. Every locked row is met at every corner. The
+core's DRC, LVS and extraction are clean, and its area is 15 450 um2
+(doc/datasheet.rst section 7). signoff/pending lists two design targets that
+are not met: the summing nodes' 381 to 392 fF of parasitic capacitance
+against 350 fF, and the phase-2 output CM beyond +-10 mV in some mismatch
+seeds. The datasheet gives the noise terms, the model's agreement at the 1 %
+and 0.1 % instants, the gain read after the converter's switch opens and the
+Gm that the recycling pair adds (sections 4.1 to 4.4).
 
 ## Tools
 
@@ -87,9 +91,9 @@ that every failing item stands in signoff/pending with its reason. It has two
 configurations: signoff/hinro.toml judges the whole amplifier, with the core
 as drawn and extracted, against every locked row, and signoff/hinro_core.toml
 judges the drawn core itself (DRC, LVS, extraction and its DC-gain row). The other
-tools are ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen and
-KLayout, the SKY130 kit under PDK_ROOT, and Python 3 with numpy, scipy,
-matplotlib and pytest.
+tools are ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen,
+KLayout, OpenROAD with its flow scripts under FLOW_HOME, the SKY130 kit under
+PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest.
 
 ## Commands
 
@@ -108,9 +112,11 @@ make check
 
 `make layout` draws the core from layout/hinro_core.tcl into build/layout/
 (`make all` and CI run it), `make layout-plot` renders
-doc/plots/hinro_core_layout.png, `make records` repeats the runs kept outside
-CI (doc/records.rst), and `make gmid` the device sweep behind the sizes
-(doc/plots/gmid.png).
+doc/plots/hinro_core_layout.png, `make flow` places and routes the gain
+controller into build/flow/, `make plots` draws the datasheet's curves from
+the sign-off's typical-corner runs, `make records` repeats the runs kept
+outside CI (doc/records.rst), and `make gmid` the device sweep behind the
+sizes (doc/plots/gmid.png).
 
 ## Repository
 
@@ -118,6 +124,8 @@ CI (doc/records.rst), and `make gmid` the device sweep behind the sizes
 |---|---|
 | spice/ | the analog leaves and the top level |
 | rtl/ | the gain controller and its synthesis script |
+| flow/ | the controller's OpenROAD configuration, constraints and run script |
+| model/ | the behavioural model and its block simulations |
 | layout/ | the Magic script that draws the core |
 | benches/ | ngspice decks and bench commands |
 | tools/ | waveform extraction, netlist writer, device sweep, run records |
