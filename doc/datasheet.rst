@@ -370,8 +370,10 @@ at AC ground at the same bias (doc/records.rst).
      - 3.181
      - 21.5
 
-The increase is k gm10 / gm1 with k of 0.66 to 0.75. Without it, the
-settling time constant at gain 4 would be about a fifth longer.
+The increase is k gm10 / gm1 with k of 0.66 to 0.75, as on the first
+schematic, where the same comparison gave 3.66 against 3.03 mS at
+tt_025C_1v80. Without it, the settling time constant at gain 4 would be
+about a fifth longer.
 
 5. Blocks
 =========

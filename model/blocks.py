@@ -2,7 +2,6 @@
 # blocks.py - block simulations that give the model its parameters
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import settling  # noqa: E402
-from waveform import WaveformError, read_wrdata  # noqa: E402
+from waveform import read_wrdata  # noqa: E402
 
 TIMEOUT = 1800
 FIGURE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -347,27 +346,10 @@ def figures(log, names):
     return found
 
 
-def read_columns(path, names):
-    """Columns of a wrdata file whose first column is frequency or time."""
-    waves = read_wrdata(path, names)
-    return waves
-
 
 def core_capacitors(netlist_text):
     """Every MIM capacitor under hinro_core: (flat nets, w, l)."""
-    cells, inside = {}, None
-    for line in settling._logical_lines(netlist_text):
-        words = re.sub(r"\s*=\s*", "=", line).split()
-        first = words[0].lower()
-        if first == ".subckt":
-            inside = words[1].lower()
-            cells[inside] = ([word.lower() for word in words[2:] if "=" not in word], [])
-        elif first == ".ends":
-            inside = None
-        elif inside and first[0] == "x":
-            plain = [word.lower() for word in words[1:] if "=" not in word]
-            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            cells[inside][1].append((first, plain[:-1], plain[-1], values))
+    cells = settling.read_subcircuits(netlist_text, parameters=True)
     if "hinro_core" not in cells:
         raise SimulationError("the netlist has no subcircuit hinro_core")
     found = []

@@ -95,7 +95,7 @@ def mim_mismatch(header, area_um2):
 
 
 def gain_polynomial(out, inp):
-    """Odd-and-even polynomial of the OTA's input against its output over the ramp."""
+    """Seventh-order polynomial of the OTA's input in its output over the ramp."""
     reach = SWING
     if min(-out.min(), out.max()) < reach:
         raise SimulationError(f"the ramp does not reach +-{reach} V differential")
@@ -154,7 +154,7 @@ def fit_poles(p, frequency, loop):
         ratio = model_loop(p, f, x[0] * 1e-12, x[1] * 1e-9) / measured
         return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
 
-    fit = least_squares(residual, [max(guess_ca, 0.1e-12) * 1e12, 0.2], bounds=([0.01, 0.0], [10.0, 10.0]))
+    fit = least_squares(residual, [max(guess_ca, 0.1e-12) * 1e12, 0.2], bounds=([0.01, 0.001], [10.0, 10.0]))
     if not fit.success:
         raise SimulationError(f"the loop-gain fit failed: {fit.message}")
     worst = float(np.max(np.abs(fit.fun)))

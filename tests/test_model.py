@@ -162,3 +162,24 @@ def test_the_extracted_core_names_its_inner_nets_flat():
     assert blocks.core_is_flat(text)
     assert blocks.inner_nets("v(xcore.xota.pgp)", True) == "v(xcore.xota_pgp)"
     assert blocks.inner_nets("v(xcore.xota.pgp)", False) == "v(xcore.xota.pgp)"
+
+
+def test_cmfb_capacitors_are_found_by_their_nets_in_either_netlist():
+    schematic = """.subckt hinro_cmfb outp outn cmc
+XCSP cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRP rtp rbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends hinro_cmfb
+.subckt hinro_core outp outn
+xcmfb outp outn cmc hinro_cmfb
+.ends hinro_core
+"""
+    flat = """.subckt hinro_core outp outn
+X7 xcmfb_rtp xcmfb_rbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+X8 outp cmc sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends hinro_core
+"""
+    for text in (schematic, flat):
+        sense, refresh = blocks.cmfb_capacitors(text, 125e-15, 25.0)
+        assert sense == pytest.approx(500e-15) and refresh == pytest.approx(125e-15)
+    with pytest.raises(blocks.SimulationError):
+        blocks.cmfb_capacitors(flat.replace("xcmfb_rtp", "other"), 125e-15, 25.0)

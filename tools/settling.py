@@ -73,8 +73,11 @@ def _logical_lines(text):
     return lines
 
 
-def read_subcircuits(text):
-    """{name: (ports, [(instance, nodes, model)])} of a SPICE netlist, names in lower case."""
+def read_subcircuits(text, parameters=False):
+    """{name: (ports, [(instance, nodes, model)])} of a SPICE netlist, names in lower case.
+
+    With parameters, each instance also carries its {name: value} words.
+    """
     found, inside = {}, None
     for line in _logical_lines(text):
         words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if word.lower() != "params:"]
@@ -90,7 +93,10 @@ def read_subcircuits(text):
             plain = [word.lower() for word in words[1:] if "=" not in word]
             if len(plain) < 2:
                 raise WaveformError(f"unreadable instance: {line[:60]}")
-            found[inside][1].append((first, plain[:-1], plain[-1]))
+            entry = (first, plain[:-1], plain[-1])
+            if parameters:
+                entry += (dict(word.lower().split("=", 1) for word in words[1:] if "=" in word),)
+            found[inside][1].append(entry)
     return found
 
 
