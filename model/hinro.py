@@ -292,8 +292,8 @@ def sfdr(p):
     inputs = INPUT_STEP * np.sin(2 * np.pi * SFDR_CYCLES * k / SFDR_SAMPLES)
     held = final_value(p, inputs[-1])
     outputs = np.empty(SFDR_SAMPLES)
+    read = PHASE - READ_EARLY
     for index, v_in in enumerate(inputs):
-        read = PHASE - READ_EARLY
         held = float(amplify(p, v_in, held, until=read)(read))
         outputs[index] = held
     spectrum = np.abs(np.fft.rfft(outputs)) ** 2
@@ -437,6 +437,7 @@ def main():
 
     # ---- curves for the datasheet ----
     swing = np.linspace(-SWING, SWING, 91)
+    fitted = model_loop(p, sim.frequency)
     (folder / "model.json").write_text(json.dumps({
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "parameters": asdict(p),
@@ -445,8 +446,7 @@ def main():
                  "tran_final": tran_final, "tran_initial": tran_initial},
         "gain": {"swing": swing.tolist(), "model": open_loop_gain(p, swing).tolist()},
         "loop": {"frequency": sim.frequency.tolist(), "re": sim.loop.real.tolist(), "im": sim.loop.imag.tolist(),
-                 "model_re": model_loop(p, sim.frequency).real.tolist(),
-                 "model_im": model_loop(p, sim.frequency).imag.tolist()},
+                 "model_re": fitted.real.tolist(), "model_im": fitted.imag.tolist()},
         "noise": {"frequency": sim.noise_frequency.tolist(), "output": sim.onoise.tolist(),
                   "closed_gain": closed_gain, "terms": terms, "total": noise_total},
         "sfdr": {"outputs": sfdr_outputs.tolist(), "spectrum": sfdr_spectrum.tolist(), "sfdr_db": sfdr_db},
