@@ -380,3 +380,26 @@ the paths open through 1 GOhm and 1 uH as the clocked run of held_loop.inc
 does (section 1.32), holds the sixth phi2 and ramps the output from there.
 The copy with 1.2 pF then gave its figures (noise 175.5 uV at
 tt_025C_1v80), and the ramp sits centred on the swing at every corner.
+
+1.36 Gain curve asked past the OTA's swing
+------------------------------------------
+
+The model first fitted the gain against swing out to +-0.45 V differential
+and failed at ss_085C_1v71, ff_000C_1v89 and ss_000C_1v71 on the schematic
+core with "the ramp does not reach +-0.45 V" (``make records``,
+model_schematic). The OTA's output stops at +-0.487 to +-0.491 V there, and
+the ramp's ends, where the gain collapses, cannot be fitted. The reach is
+now +-0.44 V, 10 % past full scale, inside the swing at every corner.
+
+1.37 Planted noise fault stopping the model
+-------------------------------------------
+
+The first patch for the model's planted fault typed the wire estimate on
+sump as 12p. With the ramp in its own deck the block simulations ran, but
+the model stopped on a numerical error of its phase integration ("`ts` must
+be strictly increasing or decreasing") at tt_025C_1v80, so the noise row
+failed for want of a figure, not because the figure moved. The cause was not
+traced further. The loop fit's lower bound on tau2 was raised from 0 to 1 ps,
+so that no phase is integrated with a zero time constant, and the patch now
+types 1.2p, a slip that leaves a working circuit. The model then prints
+157.5 to 184.8 uV at the four corners, all over the row's 150 uV.
