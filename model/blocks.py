@@ -80,7 +80,39 @@ def ota_devices(netlist_text):
     return found
 
 
-def block_deck(header, netlist, flat, devices, vdd):
+def loop_gain(file):
+    """Control lines: loop gain by double injection at the core's inputs, converter and core ratios, into file."""
+    return f"""* ---- loop gain, double injection at the core's inputs ----
+alter vzp acmag=0.5
+alter vzn acmag=0.5
+alter @vzn[acphase]=180
+ac dec 20 1k 10g
+let voltage_ratio = -(v(sump) - v(sumn)) / (v(breakp) - v(breakn))
+let converter = (v(cp) - v(cn)) / (v(outp) - v(outn))
+let core_gain = (v(outp) - v(outn)) / (v(breakn) - v(breakp))
+set voltage_run = $curplot
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=0.5
+alter izn acmag=0.5
+alter @izn[acphase]=180
+ac dec 20 1k 10g
+let current_ratio = -(0.5 + i(vzp)) / i(vzp)
+let tv = {{$voltage_run}}.voltage_ratio
+let loop = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+let converter_re = real({{$voltage_run}}.converter)
+let converter_im = imag({{$voltage_run}}.converter)
+let core_re = real({{$voltage_run}}.core_gain)
+let core_im = imag({{$voltage_run}}.core_gain)
+wrdata {file} loop_re loop_im converter_re converter_im core_re core_im
+alter izp acmag=0
+alter izn acmag=0
+"""
+
+
+def block_deck(header, netlist, flat, devices, vdd, final_input):
     """Held phi2 at gain 4: operating point, loop gain, ramp, noise, Gm and Cp."""
     flips = "\n".join(f"{name} {name[1:]} 0 {vdd if high else 0}" for name, high in GAIN4_FLIPS.items())
     gm_lines = []
@@ -124,34 +156,7 @@ let vocm_err_mv = 1000*((v(outp) + v(outn))/2 - v(vocm_r))
 echo "vocm_err_mv = $&vocm_err_mv"
 {chr(10).join(gm_lines)}
 
-* ---- loop gain, double injection at the core's inputs ----
-alter vzp acmag=0.5
-alter vzn acmag=0.5
-alter @vzn[acphase]=180
-ac dec 20 1k 10g
-let voltage_ratio = -(v(sump) - v(sumn)) / (v(breakp) - v(breakn))
-let converter = (v(cp) - v(cn)) / (v(outp) - v(outn))
-let core_gain = (v(outp) - v(outn)) / (v(breakn) - v(breakp))
-set voltage_run = $curplot
-alter vzp acmag=0
-alter vzn acmag=0
-alter izp acmag=0.5
-alter izn acmag=0.5
-alter @izn[acphase]=180
-ac dec 20 1k 10g
-let current_ratio = -(0.5 + i(vzp)) / i(vzp)
-let tv = {{$voltage_run}}.voltage_ratio
-let loop = (tv * current_ratio - 1) / (tv + current_ratio + 2)
-let loop_re = real(loop)
-let loop_im = imag(loop)
-let converter_re = real({{$voltage_run}}.converter)
-let converter_im = imag({{$voltage_run}}.converter)
-let core_re = real({{$voltage_run}}.core_gain)
-let core_im = imag({{$voltage_run}}.core_gain)
-wrdata loop.txt loop_re loop_im converter_re converter_im core_re core_im
-alter izp acmag=0
-alter izn acmag=0
-
+{loop_gain('loop.txt')}
 * ---- OTA noise at the outputs, input-referred at the core's pins ----
 * A save list leaves .noise with no plot at all, so it is cleared first. Each
 * noise run leaves its spectrum in the plot before the current one.
@@ -191,6 +196,34 @@ ac lin 1 10meg 10meg
 let omega = 2*pi*10e6
 let node_f = real(imag(1/(v(sump) - v(sumn)))/omega)
 echo "node_f = $&node_f"
+alter izp acmag=0
+alter izn acmag=0
+
+* ---- the same at the settled +FS output ----
+* The sense paths hold the outputs FINAL_SWING apart and the series sources
+* give the core the input that the ramp needs there, so the paths carry only
+* the small rest and every device sits where the step settles.
+save v(cp) v(cn) i(vzp) i(vzn)
+alter cgroundp = 1e-18
+alter cgroundn = 1e-18
+let sensep_final = @vsensep[dc] + {FINAL_SWING / 2}
+let sensen_final = @vsensen[dc] - {FINAL_SWING / 2}
+alter vsensep dc = $&sensep_final
+alter vsensen dc = $&sensen_final
+alter vzp dc = {-final_input / 2:.9g}
+alter vzn dc = {final_input / 2:.9g}
+op
+let final_out = v(outp) - v(outn)
+echo "final_out = $&final_out"
+{loop_gain('loop_final.txt')}
+alter cgroundp = 1
+alter cgroundn = 1
+alter vzp acmag=0.5
+alter vzn acmag=0.5
+alter @vzn[acphase]=180
+ac lin 1 1meg 1meg
+let gm_final = real((i(vgroundp) - i(vgroundn)) / (v(breakn) - v(breakp)))
+echo "gm_final = $&gm_final"
 .endc
 .end
 """, flat)
@@ -201,6 +234,7 @@ echo "node_f = $&node_f"
 RAMP_START = 2.6e-6     # s, the ramp runs from here
 RAMP_END = 12.6e-6
 RAMP_DRIVE = 0.06       # V on each series source, past full scale at gain 4
+FINAL_SWING = 0.4       # V differential, the settled +FS output where the loop is read again
 PATHS = ["sump", "sumn", "gatep", "gaten", "sensep", "sensen", "hold4", "hold3", "hold2", "hold1"]
 
 
@@ -271,21 +305,19 @@ wrdata ramp.txt vod vid
 """, flat)
 
 
-def reference_deck(header):
-    """The kit's capacitors of the unit, Cc and converter sizes, and one poly resistor."""
+def reference_deck(header, sizes):
+    """One kit MIM of each size the netlists use, and one poly resistor."""
+    cells, measures = [], []
+    for index, (width, length) in enumerate(sizes):
+        cells += [f"icap{index}  0 cap{index}  dc 0 ac 1",
+                  f"XCcap{index} cap{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}",
+                  f"Lcap{index}  cap{index} 0 1g"]
+        measures += [f"let cap{index}_f = real(imag(1/v(cap{index}))/omega)", f'echo "cap{index}_f = $&cap{index}_f"']
     return f"""* model reference cells
 .include {header}
 
 * ---- capacitors, each on 1 GH for its DC ----
-iunit  0 unit  dc 0 ac 1
-XCunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-Lunit  unit 0 1g
-iconv  0 conv  dc 0 ac 1
-XCconv conv 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Lconv  conv 0 1g
-icoup  0 coup  dc 0 ac 1
-XCcoup coup 0 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-Lcoup  coup 0 1g
+{chr(10).join(cells)}
 
 * ---- a poly resistor, to see that it makes noise ----
 vground vss 0 0
@@ -298,12 +330,7 @@ let poly_ohm = v(poly)/10u
 echo "poly_ohm = $&poly_ohm"
 ac lin 1 10meg 10meg
 let omega = 2*pi*10e6
-let unit_f = real(imag(1/v(unit))/omega)
-let conv_f = real(imag(1/v(conv))/omega)
-let coup_f = real(imag(1/v(coup))/omega)
-echo "unit_f = $&unit_f"
-echo "conv_f = $&conv_f"
-echo "coup_f = $&coup_f"
+{chr(10).join(measures)}
 noise v(poly) ipoly lin 2 1k 2k
 setplot previous
 let poly_noise = onoise_spectrum[0]
@@ -347,40 +374,136 @@ def figures(log, names):
 
 
 
-def core_capacitors(netlist_text):
-    """Every MIM capacitor under hinro_core: (flat nets, w, l)."""
+# ============================================================================
+# Capacitors of the netlist
+# ============================================================================
+
+MIM = "sky130_fd_pr__cap_mim"
+SAMPLING_SIDES = (("sump", "outp"), ("sumn", "outn"))
+
+# Gates of the switches that join a cell's bottom plate to the output at gain 4
+FLIP_GATES = {"p2", "p2b"} | {f"{prefix}{name[-1]}" for name, high in GAIN4_FLIPS.items() if high
+                               for prefix in ("fl", "flb")}
+
+
+def _number(word, instance):
+    try:
+        return float(word)
+    except ValueError:
+        raise SimulationError(f"{instance}: {word!r} is not a plain number") from None
+
+
+def flat_elements(netlist_text, top):
+    """Every kit device under top: (instance path, flat nets, model, {name: value})."""
     cells = settling.read_subcircuits(netlist_text, parameters=True)
-    if "hinro_core" not in cells:
-        raise SimulationError("the netlist has no subcircuit hinro_core")
+    if top not in cells:
+        raise SimulationError(f"the netlist has no subcircuit {top}")
     found = []
 
     def walk(name, nets, prefix):
         for instance, nodes, model, values in cells[name][1]:
-            if model.startswith("sky130_fd_pr__cap_mim"):
-                try:
-                    found.append((tuple(nets(node) for node in nodes), float(values["w"]), float(values["l"])))
-                except (KeyError, ValueError):
-                    raise SimulationError(f"{instance}: a MIM capacitor without w and l") from None
-            elif model in cells:
-                outer = dict(zip(cells[model][0], (nets(node) for node in nodes)))
+            if model in cells:
+                ports = cells[model][0]
+                if len(ports) != len(nodes):
+                    raise SimulationError(f"{instance}: {len(nodes)} nodes for the {len(ports)} ports of {model}")
+                outer = dict(zip(ports, (nets(node) for node in nodes)))
                 inner = f"{prefix}{instance}_"
                 walk(model, lambda node, outer=outer, inner=inner: outer.get(node, inner + node), inner)
+            else:
+                found.append((prefix + instance, tuple(nets(node) for node in nodes), model, values))
 
-    walk("hinro_core", lambda node: node, "")
+    walk(top, lambda node: node, "")
     return found
 
 
-def cmfb_capacitors(netlist_text, c_unit, unit_area):
-    """One sense and one refresh capacitor of the CMFB, scaled by area from the unit cell."""
+def mim_size(instance, values):
+    """(w, l) in um of one MIM capacitor, with its multiplier as a count."""
+    if "w" not in values or "l" not in values:
+        raise SimulationError(f"{instance}: a MIM capacitor without w and l")
+    count = _number(values.get("m", "1"), instance)
+    if count < 1 or count != int(count):
+        raise SimulationError(f"{instance}: a MIM capacitor with m={values['m']}")
+    return (_number(values["w"], instance), _number(values["l"], instance)), int(count)
+
+
+def mims(elements):
+    """[(nets, (w, l))] of every MIM, a copy a line."""
+    found = []
+    for instance, nets, model, values in elements:
+        if model.startswith(MIM):
+            if len(nets) != 2:
+                raise SimulationError(f"{instance}: a MIM capacitor with {len(nets)} nodes")
+            size, count = mim_size(instance, values)
+            found += [(nets, size)] * count
+    return found
+
+
+def core_capacitors(netlist_text):
+    """Every MIM capacitor under hinro_core: (flat nets, w, l)."""
+    return [(nets, *size) for nets, size in mims(flat_elements(netlist_text, "hinro_core"))]
+
+
+def sampling_cells(netlist_text):
+    """[[((w, l), flipped at gain 4)] for each side] of the sampling network's cells.
+
+    A cell is a MIM on the summing node; it flips when a switch gated by a
+    gain-4 flip phase joins its bottom plate to that side's output.
+    """
+    elements = flat_elements(netlist_text, "hinro_samp")
+    switches = [(set(nets[0:3:2]), nets[1]) for _, nets, model, _ in elements
+                if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model)]
+    sides = []
+    for summing, output in SAMPLING_SIDES:
+        cells = []
+        for nets, size in mims(elements):
+            if summing not in nets:
+                continue
+            bottom = nets[1] if nets[0] == summing else nets[0]
+            flipped = any(ends == {bottom, output} and gate in FLIP_GATES for ends, gate in switches)
+            cells.append((size, flipped))
+        if not cells:
+            raise SimulationError(f"hinro_samp has no MIM cell on {summing}")
+        if not any(flipped for _, flipped in cells) or all(flipped for _, flipped in cells):
+            raise SimulationError(f"the cells on {summing} do not split into flipped and held ones at gain 4")
+        sides.append(cells)
+    counts = [(len(side), sum(flipped for _, flipped in side)) for side in sides]
+    if counts[0] != counts[1]:
+        raise SimulationError(f"the sides have {counts[0]} and {counts[1]} cells and flipped cells")
+    return sides
+
+
+def coupling_capacitors(netlist_text):
+    """(w, l) of the Cc pair, between each core input and its PMOS-pair gate."""
+    found = {}
+    for nets, size in mims(flat_elements(netlist_text, "hinro_core")):
+        for pins in ({"inp", "xota_pgp"}, {"inn", "xota_pgn"}):
+            if set(nets) == pins:
+                found.setdefault(tuple(sorted(pins)), []).append(size)
+    if len(found) != 2:
+        raise SimulationError("no Cc between inp and xota_pgp and between inn and xota_pgn")
+    return [sizes for _, sizes in sorted(found.items())]
+
+
+def converter_capacitors(load_text):
+    """(w, l) of the converter's capacitors, from cp and cn to vss."""
+    elements = flat_elements(f".subckt load\n{load_text}\n.ends load\n", "load")
+    found = [[size for nets, size in mims(elements) if set(nets) == {node, "vss"}] for node in ("cp", "cn")]
+    if not all(found):
+        raise SimulationError("the converter load has no MIM from cp and from cn to vss")
+    return found
+
+
+def cmfb_capacitors(netlist_text, farads):
+    """One sense and one refresh capacitor of the CMFB, in F, farads giving each size's value."""
     sense, refresh = [], []
     for nets, width, length in core_capacitors(netlist_text):
         if set(nets) == {"cmc", "outp"}:
-            sense.append(width * length)
+            sense.append(farads((width, length)))
         elif set(nets) == {"xcmfb_rtp", "xcmfb_rbp"}:
-            refresh.append(width * length)
+            refresh.append(farads((width, length)))
     if not sense or not refresh:
         raise SimulationError("no CMFB sense or refresh capacitor between cmc and outp or rtp and rbp")
-    return sum(sense) * c_unit / unit_area, sum(refresh) * c_unit / unit_area
+    return sum(sense), sum(refresh)
 
 
 @dataclass
@@ -396,15 +519,20 @@ class Blocks:
     gm_nmos: float = 0.0           # the same with the PMOS-pair gates at AC ground
     coupling: float = 0.0          # k, PMOS gate over core input
     node_f: float = 0.0            # summing node to AC ground, per side
-    unit_f: float = 0.0            # one 125 fF cell
-    conv_f: float = 0.0            # converter capacitor
-    coup_f: float = 0.0            # one coupling capacitor
+    mim_f: dict = field(default_factory=dict)      # F of one kit MIM, per (w, l) in um
+    sampling: list = None          # [((w, l), flipped)] of each side's cells
+    coupling_sizes: list = None    # [(w, l)] of each Cc
+    converter_sizes: list = None   # [(w, l)] of each side's converter capacitor
     poly_ohm: float = 0.0
     poly_noise: float = 0.0        # V/rtHz of the lone poly resistor
     frequency: np.ndarray = None
     loop: np.ndarray = None        # loop gain at gain 4
     converter: np.ndarray = None   # converter capacitor over OTA output
     core_gain: np.ndarray = None   # OTA output over its input
+    final_out: float = 0.0         # V differential, where the loop is read again
+    gm_final: float = 0.0          # S, Gm there
+    loop_final: np.ndarray = None
+    converter_final: np.ndarray = None
     noise_frequency: np.ndarray = None
     onoise: np.ndarray = None      # V/rtHz at the outputs
     inoise: np.ndarray = None      # V/rtHz at the core's input
@@ -416,17 +544,38 @@ def simulate_blocks(folder, header, netlist, vdd, temp_c):
     text = Path(netlist).read_text(errors="replace")
     flat = core_is_flat(text)
     devices = ota_devices(text)
-    log = run_ngspice(folder, "blocks", block_deck(header, netlist, flat, devices, vdd))
-    names = ["vocm_err_mv", "flip_delay", "gm_re", "gm_im", "coupling", "gm_nmos", "node_f"]
+    blocks = Blocks(temp_k=temp_c + 273.15)
+    blocks.sampling = sampling_cells(text)
+    blocks.coupling_sizes = coupling_capacitors(text)
+    blocks.converter_sizes = converter_capacitors((ROOT / "benches" / "converter_load.inc").read_text())
+    sizes = {size for side in blocks.sampling for size, _ in side}
+    sizes |= {size for side in blocks.coupling_sizes + blocks.converter_sizes for size in side}
+    sizes |= {(width, length) for _, width, length in core_capacitors(text)}
+    sizes = sorted(sizes)
+
+    run_ngspice(folder, "ramp", ramp_deck(header, netlist, flat, vdd))
+    ramp = read_wrdata(folder / "ramp.txt", ["vod", "vid"])
+    blocks.ramp_out, blocks.ramp_in = ramp["vod"], ramp["vid"]
+    order = np.argsort(blocks.ramp_out)
+    if not blocks.ramp_out.min() < FINAL_SWING < blocks.ramp_out.max():
+        raise SimulationError(f"the ramp does not reach {FINAL_SWING} V differential")
+    final_input = float(np.interp(FINAL_SWING, blocks.ramp_out[order], blocks.ramp_in[order]))
+
+    log = run_ngspice(folder, "blocks", block_deck(header, netlist, flat, devices, vdd, final_input))
+    names = ["vocm_err_mv", "flip_delay", "gm_re", "gm_im", "coupling", "gm_nmos", "node_f", "final_out", "gm_final"]
     names += [f"{kind}_{role}" for role in devices for kind in ("gm", "id")]
     values = figures(log, names)
-    run_ngspice(folder, "ramp", ramp_deck(header, netlist, flat, vdd))
-    log = run_ngspice(folder, "reference", reference_deck(header))
-    values.update(figures(log, ["poly_ohm", "poly_noise", "unit_f", "conv_f", "coup_f"]))
-    blocks = Blocks(temp_k=temp_c + 273.15)
+    if abs(values["final_out"] - FINAL_SWING) > 0.01:
+        raise SimulationError(f"the held deck's output reads {values['final_out']:.4f} V, not {FINAL_SWING} V")
+    log = run_ngspice(folder, "reference", reference_deck(header, sizes))
+    values.update(figures(log, ["poly_ohm", "poly_noise"] + [f"cap{index}_f" for index in range(len(sizes))]))
+    blocks.mim_f = {size: values[f"cap{index}_f"] for index, size in enumerate(sizes)}
+    if min(blocks.mim_f.values()) <= 0:
+        raise SimulationError("a kit MIM capacitor reads zero or negative")
     blocks.gm_devices = {role: values[f"gm_{role}"] for role in devices}
     blocks.id_devices = {role: values[f"id_{role}"] for role in devices}
-    for name in ("coupling", "gm_nmos", "vocm_err_mv", "flip_delay", "poly_ohm", "poly_noise", "node_f", "unit_f", "conv_f", "coup_f"):
+    for name in ("coupling", "gm_nmos", "vocm_err_mv", "flip_delay", "poly_ohm", "poly_noise", "node_f",
+                 "final_out", "gm_final"):
         setattr(blocks, name, values[name])
     blocks.gm = float(np.hypot(values["gm_re"], values["gm_im"]))
     if values["gm_re"] <= 0 or abs(values["gm_im"]) > 0.05 * values["gm_re"]:
@@ -437,8 +586,11 @@ def simulate_blocks(folder, header, netlist, vdd, temp_c):
     blocks.loop = loop["loop_re"] + 1j * loop["loop_im"]
     blocks.converter = loop["conv_re"] + 1j * loop["conv_im"]
     blocks.core_gain = loop["core_re"] + 1j * loop["core_im"]
+    loop = read_wrdata(folder / "loop_final.txt", ["loop_re", "loop_im", "conv_re", "conv_im", "core_re", "core_im"])
+    if len(loop["time"]) != len(blocks.frequency) or not np.allclose(loop["time"], blocks.frequency):
+        raise SimulationError("the two loop-gain runs have different frequencies")
+    blocks.loop_final = loop["loop_re"] + 1j * loop["loop_im"]
+    blocks.converter_final = loop["conv_re"] + 1j * loop["conv_im"]
     noise = read_wrdata(folder / "noise.txt", ["onoise", "inoise"])
     blocks.noise_frequency, blocks.onoise, blocks.inoise = noise["time"], noise["onoise"], noise["inoise"]
-    ramp = read_wrdata(folder / "ramp.txt", ["vod", "vid"])
-    blocks.ramp_out, blocks.ramp_in = ramp["vod"], ramp["vid"]
     return blocks

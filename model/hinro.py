@@ -28,17 +28,14 @@ BOLTZMANN = 1.380649e-23
 
 # ---- amplifier ----------------------------------------------------------------
 FULL_SCALE = 0.8          # V differential peak to peak at the converter
-CELLS = 8                 # 125 fF cells a side
-FLIP_CELLS = 2            # cells flipped at gain 4
 INPUT_STEP = 0.1          # V differential input of a +FS sample at gain 4
-UNIT_SIDE = 7.755         # um, one cell
 PHASE = 47e-9             # amplification phase, 50 % to 50 %
 READ = 40e-9              # settling judged from here to the phase's end
 READ_EARLY = 0.2e-9       # converter read before phi2 falls
 SWING = 0.44              # V differential, the gain curve's reach past full scale
 
 # ---- model runs ------------------------------------------------------------------
-FIT_BAND = (1e6, 5e8)     # Hz, where the loop gain is fitted
+FIT_BAND = (0.1, 3.0)     # of the measured crossover, where the loop gain is fitted
 TG_BAND = (1e7, 3e8)      # Hz, where the converter switch is read
 NOISE_BAND = (100.0, 1e10)
 SFDR_SAMPLES = 512
@@ -57,6 +54,7 @@ class Parameters:
     temp_k: float
     c_units: float        # F a side, every cell
     c_flip: float         # F a side, flipped at gain 4
+    cells: tuple          # each side's cells: (F, relative sigma, flipped at gain 4)
     c_p: float            # F a side, summing-node parasitic
     c_coupling: float     # F, one Cc
     c_converter: float    # F, the converter's capacitor
@@ -67,8 +65,12 @@ class Parameters:
     i_n: float            # A, NMOS half-tail current, the slewing limit a side
     c_a: float            # F a side, OTA output node with the feedback network
     tau2: float           # s, non-dominant pole
+    v_final: float        # V differential, the settled +FS output where the loop is read again
+    gm_final: float       # S, Gm there
+    c_a_final: float      # F, C_a there
+    tau2_final: float     # s, tau2 there
+    r_final: float        # ohm, the converter switch there
     flip_delay: float     # s, phi2 to the flip switches
-    sigma_unit: float     # relative mismatch of one cell
     gain_poly: tuple      # input over output of the open-loop OTA, highest power first
     swing: float          # V, the ramp's reach
     cmfb_sense: float     # F, one sense capacitor
@@ -83,14 +85,14 @@ class Parameters:
         return self.c_units / self.c_flip
 
 
-def mim_mismatch(header, area_um2):
-    """Relative sigma of one MIM cell from the kit's sw_mm_cmim, per sqrt(um2)."""
+def mim_mismatch(header):
+    """The kit's sw_mm_cmim: relative sigma of one MIM times the square root of its area in um2."""
     for line in Path(header).read_text().splitlines():
         words = line.split()
         if words[:1] == [".include"] and words[1].endswith("models_global.spice"):
             match = re.search(r"sw_mm_cmim\s*=\s*([0-9.eE+-]+)", Path(words[1]).read_text())
             if match:
-                return float(match.group(1)) / math.sqrt(area_um2)
+                return float(match.group(1))
     raise SimulationError("the kit header gives no sw_mm_cmim")
 
 
@@ -120,14 +122,29 @@ def ota_input(p, v_out):
     return np.polyval(p.gain_poly, clipped) + (v_out - clipped) * edge
 
 
-def model_loop(p, frequency, c_a=None, tau2=None):
-    """Loop gain of the held phi2 at gain 4: beta Gm over the output admittance."""
-    c_a = p.c_a if c_a is None else c_a
-    tau2 = p.tau2 if tau2 is None else tau2
+def small_signal(p, v_out):
+    """Gm, C_a, tau2 and the switch R at the output v_out.
+
+    They are read at zero and at the settled +FS output, and the two halves
+    of the circuit make each of them even in v_out, so they are taken
+    quadratic in v_out between the two points.
+    """
+    weight = np.clip((np.asarray(v_out, float) / p.v_final) ** 2, 0.0, (p.swing / p.v_final) ** 2)
+    between = lambda zero, final: zero + (final - zero) * weight
+    return (between(p.gm, p.gm_final), between(p.c_a, p.c_a_final),
+            between(p.tau2, p.tau2_final), between(p.r_switch, p.r_final))
+
+
+def model_loop(p, frequency, c_a=None, tau2=None, final=False):
+    """Loop gain of the held phi2 at gain 4: beta Gm over the output admittance, at zero or at the +FS output."""
+    v_out = p.v_final if final else 0.0
+    gm, c_a_there, tau2_there, r_switch = small_signal(p, v_out)
+    c_a = c_a_there if c_a is None else c_a
+    tau2 = tau2_there if tau2 is None else tau2
     s = 2j * np.pi * frequency
-    converter = s * p.c_converter / (1 + s * p.r_switch * p.c_converter)
-    admittance = s * c_a + p.gm / open_loop_gain(p, 0.0) + converter
-    return p.beta * p.gm / (1 + s * tau2) / admittance
+    converter = s * p.c_converter / (1 + s * r_switch * p.c_converter)
+    admittance = s * c_a + gm / open_loop_gain(p, v_out) + converter
+    return p.beta * gm / (1 + s * tau2) / admittance
 
 
 def switch_resistance(frequency, ratio, c_converter):
@@ -142,16 +159,29 @@ def switch_resistance(frequency, ratio, c_converter):
     return float(np.median(values))
 
 
-def fit_poles(p, frequency, loop):
-    """C_a and tau2 that bring the model's loop gain onto the simulated one."""
-    band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
+def crossover(frequency, loop):
+    """Frequency where the loop gain's magnitude falls through 1, log-interpolated."""
+    magnitude = np.abs(loop)
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(below) != 1:
+        raise SimulationError(f"the loop gain falls through 1 {len(below)} times")
+    k = below[0]
+    share = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
+    return float(frequency[k] * (frequency[k + 1] / frequency[k]) ** share)
+
+
+def fit_poles(p, frequency, loop, final=False):
+    """C_a and tau2 that bring the model's loop gain onto the simulated one, at zero or at the +FS output."""
+    f_u = crossover(frequency, loop)
+    band = (frequency >= FIT_BAND[0] * f_u) & (frequency <= FIT_BAND[1] * f_u)
     if band.sum() < 10:
         raise SimulationError("too few loop-gain points in the fitted band")
     f, measured = frequency[band], loop[band]
-    guess_ca = p.beta * p.gm / (2 * np.pi * f[np.argmin(np.abs(np.abs(measured) - 1))]) - p.c_converter
+    gm = p.gm_final if final else p.gm
+    guess_ca = p.beta * gm / (2 * np.pi * f_u) - p.c_converter
 
     def residual(x):
-        ratio = model_loop(p, f, x[0] * 1e-12, x[1] * 1e-9) / measured
+        ratio = model_loop(p, f, x[0] * 1e-12, x[1] * 1e-9, final) / measured
         return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
 
     fit = least_squares(residual, [max(guess_ca, 0.1e-12) * 1e12, 0.2], bounds=([0.01, 0.001], [10.0, 10.0]))
@@ -161,37 +191,54 @@ def fit_poles(p, frequency, loop):
     return fit.x[0] * 1e-12, fit.x[1] * 1e-9, worst
 
 
+def sampling_cells(sim, matching):
+    """Each side's cells as (F, relative sigma, flipped), the sigma from the kit's matching over the cell's area."""
+    farads = lambda size: sim.mim_f[size]
+    return tuple(tuple((farads(size), matching / math.sqrt(size[0] * size[1]), flipped) for size, flipped in side)
+                 for side in sim.sampling)
+
+
+def per_side(sides, flipped_only=False):
+    """Mean over the two sides of the cells' capacitance, all cells or the flipped ones."""
+    return sum(sum(c for c, _, flipped in side if flipped or not flipped_only) for side in sides) / len(sides)
+
+
 def parameters(sim, header, netlist_text):
-    c_unit = sim.unit_f
-    c_units = CELLS * c_unit
-    sense, refresh = blocks.cmfb_capacitors(netlist_text, c_unit, UNIT_SIDE ** 2)
+    farads = lambda size: sim.mim_f[size]
+    cells = sampling_cells(sim, mim_mismatch(header))
+    c_units = per_side(cells)
+    sense, refresh = blocks.cmfb_capacitors(netlist_text, farads)
     gain_poly, swing = gain_polynomial(sim.ramp_out, sim.ramp_in)
     gm_ratio = sim.id_devices["n_input"] / sim.gm_devices["n_input"]
+    mean = lambda sides: sum(sum(farads(size) for size in side) for side in sides) / len(sides)
     p = Parameters(
-        temp_k=sim.temp_k, c_units=c_units, c_flip=FLIP_CELLS * c_unit, c_p=sim.node_f - c_units,
-        c_coupling=sim.coup_f, c_converter=sim.conv_f, r_switch=0.0,
+        temp_k=sim.temp_k, c_units=c_units, c_flip=per_side(cells, flipped_only=True), cells=cells,
+        c_p=sim.node_f - c_units,
+        c_coupling=mean(sim.coupling_sizes), c_converter=mean(sim.converter_sizes), r_switch=0.0,
         gm=sim.gm, gm_nmos=sim.gm_nmos, coupling=sim.coupling,
         # per device, gm with the PMOS gates grounded times Id/gm of the NMOS pair
         i_n=sim.gm_nmos * gm_ratio,
-        c_a=0.0, tau2=0.0, flip_delay=sim.flip_delay,
-        sigma_unit=mim_mismatch(header, UNIT_SIDE ** 2), gain_poly=gain_poly, swing=swing,
+        c_a=0.0, tau2=0.0, v_final=sim.final_out, gm_final=sim.gm_final, c_a_final=0.0, tau2_final=0.0,
+        r_final=0.0, flip_delay=sim.flip_delay, gain_poly=gain_poly, swing=swing,
         cmfb_sense=sense, cmfb_refresh=refresh)
     if p.c_p <= 0 or not 0 < p.coupling < 1 or p.gm_nmos >= p.gm:
         raise SimulationError(f"unphysical block figures: Cp {p.c_p:.3g} F, k {p.coupling:.3g}, "
                               f"Gm {p.gm:.4g} S against {p.gm_nmos:.4g} S")
     p.r_switch = switch_resistance(sim.frequency, sim.converter, p.c_converter)
+    p.r_final = switch_resistance(sim.frequency, sim.converter_final, p.c_converter)
     p.c_a, p.tau2, residual = fit_poles(p, sim.frequency, sim.loop)
-    return p, residual
+    p.c_a_final, p.tau2_final, residual_final = fit_poles(p, sim.frequency, sim.loop_final, final=True)
+    return p, max(residual, residual_final)
 
 
 # ============================================================================
 # Amplification phase
 # ============================================================================
 
-def slewing_current(p, drive):
+def slewing_current(p, drive, gm=None):
     """Differential OTA current: Gm drive, limited at 2 I_N."""
     limit = 2 * p.i_n
-    return limit * np.tanh(p.gm * drive / limit)
+    return limit * np.tanh((p.gm if gm is None else gm) * drive / limit)
 
 
 def final_value(p, v_in):
@@ -211,25 +258,30 @@ def amplify(p, v_in, v_held, until=PHASE):
     delayed OTA drive.
     """
     c_feedback = p.c_flip * (1 - p.beta)
-    c_out = p.c_a - c_feedback
-    if c_out <= 0:
-        raise SimulationError(f"the fitted output capacitance {p.c_a:.3g} F is below the feedback network's")
+    if min(p.c_a, p.c_a_final) <= c_feedback:
+        raise SimulationError(f"the fitted output capacitance {min(p.c_a, p.c_a_final):.3g} F is below the feedback network's")
     eta = p.c_units / (p.c_units + p.c_p)
+
+    def current(v_out, v_conv, drive):
+        gm, c_a, tau2, r_switch = small_signal(p, v_out)
+        into = slewing_current(p, drive - ota_input(p, v_out), gm) - (v_out - v_conv) / r_switch
+        return into, c_a, tau2, (v_out - v_conv) / (r_switch * p.c_converter)
 
     def before_flip(_, y):
         v_out, v_conv, drive = y
-        current = slewing_current(p, drive - ota_input(p, v_out)) - (v_out - v_conv) / p.r_switch
-        return [current / c_out, (v_out - v_conv) / (p.r_switch * p.c_converter), -drive / p.tau2]
+        into, c_a, tau2, charging = current(v_out, v_conv, drive)
+        return [into / (c_a - c_feedback), charging, -drive / tau2]
 
     def after_flip(_, y):
         v_out, v_conv, drive = y
         error = p.beta * (p.ideal_gain * v_in - v_out)
-        current = slewing_current(p, drive - ota_input(p, v_out)) - (v_out - v_conv) / p.r_switch
-        return [current / p.c_a, (v_out - v_conv) / (p.r_switch * p.c_converter), (error - drive) / p.tau2]
+        into, c_a, tau2, charging = current(v_out, v_conv, drive)
+        return [into / c_a, charging, (error - drive) / tau2]
 
     options = dict(method="LSODA", rtol=1e-10, atol=1e-13, dense_output=True)
     first = solve_ivp(before_flip, (0, p.flip_delay), [0.0, v_held, 0.0], **options)
     v_out, v_conv, drive = first.y[:, -1]
+    c_out = small_signal(p, v_out)[1] - c_feedback
     v_out = (c_out * v_out + p.c_flip * (1 - eta) * v_in) / (c_out + c_feedback)
     second = solve_ivp(after_flip, (p.flip_delay, until), [v_out, v_conv, drive], **options)
     if not (first.success and second.success):
@@ -279,11 +331,17 @@ def gain_error_pct(p):
 
 
 def gain_sigma_pct(p):
-    """Gain at 4 is all cells over two. Six held cells and two flipped ones,
-    each with sigma_unit, give 0.612 sigma_unit a side; the sides average."""
-    cells, flips = CELLS, FLIP_CELLS
-    per_side = p.sigma_unit * math.sqrt((cells - flips) / cells ** 2 + flips * (1 / flips - 1 / cells) ** 2)
-    return per_side / math.sqrt(2) * 100
+    """Gain at 4 is all of a side's cells over its flipped ones. A held cell
+    moves it by its share of the whole, a flipped one by its share of the
+    flipped less its share of the whole; the two sides average."""
+    variance = 0.0
+    for side in p.cells:
+        c_all = sum(c for c, _, _ in side)
+        c_flip = sum(c for c, _, flipped in side if flipped)
+        for c, sigma, flipped in side:
+            weight = c * (1 / c_flip - 1 / c_all) if flipped else c / c_all
+            variance += (weight * sigma) ** 2
+    return math.sqrt(variance) / len(p.cells) * 100
 
 
 def sfdr(p):
@@ -308,7 +366,8 @@ def sfdr(p):
 # ============================================================================
 
 def noise(p, sim, closed_gain):
-    """rms terms in V: sampling kT/C, Cc restore, OTA in phi2, and the CMFB's CM."""
+    """rms in V: the amplifier's total and terms (sampling kT/C, Cc restore, OTA
+    in phi2), the CMFB's output CM, and the converter's own sampling."""
     kt = BOLTZMANN * p.temp_k
     refer = (p.c_units + p.c_p) / p.c_units          # OTA input to amplifier input
     terms = {}
@@ -331,7 +390,10 @@ def noise(p, sim, closed_gain):
 
     # refresh charge kT Cr a side moves cmc; only the CM of the outputs follows
     cmfb_cm = math.sqrt(kt * p.cmfb_refresh / 2) / (p.cmfb_sense + p.cmfb_refresh)
-    return total, terms, cmfb_cm
+
+    # the converter's switch opening on its capacitor, both sides, back through the closed gain
+    converter = math.sqrt(2 * kt / p.c_converter) / closed_gain
+    return total, terms, cmfb_cm, converter
 
 
 def check_poly_noise(sim):
@@ -399,7 +461,7 @@ def main():
             except SimulationError as problem:
                 print(f"step: {problem} within the phase, so the model is not compared at {level} %")
         closed_gain = final / INPUT_STEP
-        noise_total, terms, cmfb_cm = noise(p, sim, closed_gain)
+        noise_total, terms, cmfb_cm, converter_noise = noise(p, sim, closed_gain)
         sfdr_db, sfdr_outputs, sfdr_spectrum = sfdr(p)
     except (SimulationError, WaveformError, KeyError, ValueError, subprocess.TimeoutExpired) as problem:
         print(f"hinro.py: {problem}", file=sys.stderr)
@@ -409,17 +471,25 @@ def main():
     print(f"blocks: Gm {p.gm * 1e3:.4f} mS, {p.gm_nmos * 1e3:.4f} mS with the PMOS gates grounded, k {p.coupling:.4f}")
     print(f"blocks: Cs {p.c_units * 1e15:.1f} fF, Cf {p.c_flip * 1e15:.1f} fF, Cp {p.c_p * 1e15:.1f} fF, "
           f"beta {p.beta:.4f}, Cc {p.c_coupling * 1e15:.1f} fF")
+    for name, side in zip(("P", "N"), sim.sampling):
+        sizes = sorted({size for size, _ in side})
+        print(f"blocks: {name} side {len(side)} cells, {sum(flipped for _, flipped in side)} flipped at gain 4, "
+              + ", ".join(f"{size[0]:g} x {size[1]:g} um {sim.mim_f[size] * 1e15:.2f} fF" for size in sizes))
     print(f"blocks: A {20 * math.log10(open_loop_gain(p, 0.0)):.2f} dB at zero, "
           f"{20 * math.log10(open_loop_gain(p, 0.4)):.2f} dB at +0.4 V, "
           f"{20 * math.log10(open_loop_gain(p, -0.4)):.2f} dB at -0.4 V")
     print(f"blocks: I_N {p.i_n * 1e6:.1f} uA, converter {p.c_converter * 1e15:.0f} fF through {p.r_switch:.0f} Ohm, "
           f"flip delay {p.flip_delay * 1e9:.3f} ns")
-    print(f"fit: C_a {p.c_a * 1e15:.1f} fF, tau2 {p.tau2 * 1e12:.1f} ps, worst residual {residual:.3f} "
-          f"(log magnitude or radians), {FIT_BAND[0]:.0e} to {FIT_BAND[1]:.0e} Hz")
+    print(f"fit: C_a {p.c_a * 1e15:.1f} fF, tau2 {p.tau2 * 1e12:.1f} ps at zero; "
+          f"C_a {p.c_a_final * 1e15:.1f} fF, tau2 {p.tau2_final * 1e12:.1f} ps at {p.v_final:+.3f} V; "
+          f"worst residual {residual:.3f} (log magnitude or radians), {FIT_BAND[0]:g} to {FIT_BAND[1]:g} times the crossover")
+    print(f"blocks: at {p.v_final:+.3f} V Gm {p.gm_final * 1e3:.4f} mS, converter switch {p.r_final:.0f} Ohm")
     print(f"poly resistor: {sim.poly_noise * 1e9:.3f} nV/rtHz at {sim.poly_ohm:.0f} Ohm")
     print(f"noise terms (uV rms at the input): sampling {terms['sampling'] * 1e6:.1f}, "
           f"Cc restore {terms['cc_restore'] * 1e6:.1f}, OTA in phi2 {terms['ota'] * 1e6:.1f}; "
           f"CMFB {cmfb_cm * 1e6:.1f} uV rms of output CM, none differential")
+    print(f"noise with the converter (uV rms at the input): amplifier {noise_total * 1e6:.1f}, "
+          f"converter's own kT/C {converter_noise * 1e6:.1f}, root-sum-square {math.hypot(noise_total, converter_noise) * 1e6:.1f}")
     for level, when in instants.items():
         print(f"step: the transistors reach {level:g} % at {when * 1e9:.2f} ns, where the model is at {model_at(when):.5f} %")
 
@@ -431,6 +501,8 @@ def main():
         if level in instants:
             print(f"{name} = {abs(model_at(instants[level]) - level):.6g}")
     print(f"noise_in_uv = {noise_total * 1e6:.6g}")
+    print(f"noise_converter_uv = {converter_noise * 1e6:.6g}")
+    print(f"noise_with_converter_uv = {math.hypot(noise_total, converter_noise) * 1e6:.6g}")
     print(f"sfdr_db = {sfdr_db:.6g}")
     print(f"gain_err_pct = {gain_error_pct(p):.6g}")
     print(f"gain_sigma_pct = {gain_sigma_pct(p):.6g}")
@@ -448,7 +520,8 @@ def main():
         "loop": {"frequency": sim.frequency.tolist(), "re": sim.loop.real.tolist(), "im": sim.loop.imag.tolist(),
                  "model_re": fitted.real.tolist(), "model_im": fitted.imag.tolist()},
         "noise": {"frequency": sim.noise_frequency.tolist(), "output": sim.onoise.tolist(),
-                  "closed_gain": closed_gain, "terms": terms, "total": noise_total},
+                  "closed_gain": closed_gain, "terms": terms, "total": noise_total,
+                  "converter": converter_noise},
         "sfdr": {"outputs": sfdr_outputs.tolist(), "spectrum": sfdr_spectrum.tolist(), "sfdr_db": sfdr_db},
     }))
     return 0
