@@ -3,9 +3,9 @@ hinro cp: parasitic capacitance of the summing nodes in a held phi2
 * cp.sp - summing-node parasitic capacitance
 * ----------------------------------------------------------------------------
 * At gain 1 every unit flips, so with the outputs held at AC ground each
-* summing node sees its 1 pF of units plus its parasitic Cp: the core's input
+* summing node sees its 1.5 pF of units plus its parasitic Cp: the core's input
 * devices, Cc in series with the PMOS gate, the reset switches and the
-* wiring. The units' own capacitance is taken from one 125 fF cell beside
+* wiring. The units' own capacitance is taken from one 185 fF cell beside
 * the amplifier and subtracted. The differential drive puts the tail nodes
 * at AC ground, as in amplification.
 
@@ -25,7 +25,7 @@ Cgroundn outn 0 1e-18
 
 * ---- reference cell ----
 icell   0     cell dc 0 ac 1
-XCcell  cell  0    sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
+XCcell  cell  0    sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 Lcell   cell  0    1g
 
 .control

@@ -278,7 +278,7 @@ def reference_deck(header):
 
 * ---- capacitors, each on 1 GH for its DC ----
 iunit  0 unit  dc 0 ac 1
-XCunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
+XCunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 Lunit  unit 0 1g
 iconv  0 conv  dc 0 ac 1
 XCconv conv 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -396,7 +396,7 @@ class Blocks:
     gm_nmos: float = 0.0           # the same with the PMOS-pair gates at AC ground
     coupling: float = 0.0          # k, PMOS gate over core input
     node_f: float = 0.0            # summing node to AC ground, per side
-    unit_f: float = 0.0            # one 125 fF cell
+    unit_f: float = 0.0            # one 185 fF cell
     conv_f: float = 0.0            # converter capacitor
     coup_f: float = 0.0            # one coupling capacitor
     poly_ohm: float = 0.0

@@ -28,10 +28,10 @@ BOLTZMANN = 1.380649e-23
 
 # ---- amplifier ----------------------------------------------------------------
 FULL_SCALE = 0.8          # V differential peak to peak at the converter
-CELLS = 8                 # 125 fF cells a side
+CELLS = 8                 # 185 fF cells a side
 FLIP_CELLS = 2            # cells flipped at gain 4
 INPUT_STEP = 0.1          # V differential input of a +FS sample at gain 4
-UNIT_SIDE = 7.755         # um, one cell
+UNIT_SIDE = 9.5           # um, one cell
 PHASE = 47e-9             # amplification phase, 50 % to 50 %
 READ = 40e-9              # settling judged from here to the phase's end
 READ_EARLY = 0.2e-9       # converter read before phi2 falls

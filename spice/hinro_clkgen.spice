@@ -84,7 +84,7 @@ XP2_MP   p2_mid   p2_nand  vdd      vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=
 XP2_BN   p2b      p2_mid   vss      vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XP2_BP   p2b      p2_mid   vdd      vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* ---- fl4 and flb4 (u0b flip gates, 125 fF)
+* ---- fl4 and flb4 (u0b flip gates, 185 fF)
 XFL4_GN1 fl4_nand  phi2_buf fl4_stack vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XFL4_GN2 fl4_stack f4       vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XFL4_GP1 fl4_nand  phi2_buf vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -98,7 +98,7 @@ XFL4_MP  fl4_mid   fl4_nand vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 
 XFL4_BN  flb4      fl4_mid  vss       vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08  ps=2.08
 XFL4_BP  flb4      fl4_mid  vdd       vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
-* ---- hd4 and hdb4 (u0b hold gates, 125 fF)
+* ---- hd4 and hdb4 (u0b hold gates, 185 fF)
 XHD4_GN1 hd4_nand  phi2_buf hd4_stack vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XHD4_GN2 hd4_stack f4_n     vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XHD4_GP1 hd4_nand  phi2_buf vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58

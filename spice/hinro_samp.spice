@@ -8,8 +8,8 @@
 * 0.7 V. The gates are sized for these on-resistances over 0.7 to 1.1 V at
 * ss_000C_1v71, with the worst case near 0.97 V:
 *   reset    PMOS 20/0.35   NMOS 10/0.15   under 0.7 kOhm
-*   250 fF   PMOS 16/0.35   NMOS  8/0.15   under 0.9 kOhm, R C 0.22 ns
-*   125 fF   PMOS  8/0.35   NMOS  4/0.15   under 1.8 kOhm, R C 0.22 ns
+*   370 fF   PMOS 16/0.35   NMOS  8/0.15   under 0.9 kOhm, R C 0.33 ns
+*   185 fF   PMOS  8/0.35   NMOS  4/0.15   under 1.8 kOhm, R C 0.33 ns
 * Drains (the smaller diffusion) face the summing and output nodes.
 
 .subckt hinro_samp vdd vss vinp vinn sump sumn outp outn vsum
@@ -20,7 +20,7 @@
 * Summing-node reset
 * ============================================================================
 
-* Carries the whole 1 pF, so it is the largest gate, and no larger because its
+* Carries the whole 1.5 pF, so it is the largest gate, and no larger because its
 * drain and overlap load the summing node. Both sides are identical to keep
 * the injected charge common mode.
 XRESET_PN sump p1  vsum vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
@@ -33,15 +33,18 @@ XRESET_NP sumn p1b vsum vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 
 * ============================================================================
 
 * ---- Capacitor units
-* 250 fF units are two 125 fF cells, so every ratio is a count of one cell.
-XC_P0A  sump bottom_p0a sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_P0B  sump bottom_p0b sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_P1A  sump bottom_p1  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_P1B  sump bottom_p1  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_P2A  sump bottom_p2  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_P2B  sump bottom_p2  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_P3A  sump bottom_p3  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_P3B  sump bottom_p3  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
+* Each 9.5 um cell is 185 fF at tt, so a side holds 1.5 pF. The size is set by
+* kT(Cs + Cp)/Cs^2 at 85 C with the kit's low MIM corner, where 1 pF a side
+* left the noise estimate over its limit. u1 to u3 are two cells each, so
+* every ratio is a count of one cell.
+XC_P0A  sump bottom_p0a sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_P0B  sump bottom_p0b sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_P1A  sump bottom_p1  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_P1B  sump bottom_p1  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_P2A  sump bottom_p2  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_P2B  sump bottom_p2  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_P3A  sump bottom_p3  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_P3B  sump bottom_p3  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * ---- Input tracking on p1d (unit gates, equal R C)
 XTRACK_P0AN bottom_p0a p1d  vinp vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -72,14 +75,14 @@ XFLIP_P3P  outp flb3 bottom_p3  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 * ============================================================================
 
 * ---- Capacitor units
-XC_N0A  sumn bottom_n0a sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_N0B  sumn bottom_n0b sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_N1A  sumn bottom_n1  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_N1B  sumn bottom_n1  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_N2A  sumn bottom_n2  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_N2B  sumn bottom_n2  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_N3A  sumn bottom_n3  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
-XC_N3B  sumn bottom_n3  sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
+XC_N0A  sumn bottom_n0a sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_N0B  sumn bottom_n0b sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_N1A  sumn bottom_n1  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_N1B  sumn bottom_n1  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_N2A  sumn bottom_n2  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_N2B  sumn bottom_n2  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_N3A  sumn bottom_n3  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XC_N3B  sumn bottom_n3  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * ---- Input tracking on p1d (unit gates, equal R C)
 XTRACK_N0AN bottom_n0a p1d  vinn vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -129,18 +132,18 @@ XHOLD_3P  bottom_n3  hdb3 bottom_p3  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
 * Wire and bottom-plate estimates
 * ============================================================================
 
-* The MIM model has no bottom-plate parasitic. Each 125 fF cell is taken as
-* 3.5 fF of metal3 plate to substrate (area and fringe) plus 1.5 fF of strap.
-Cw_bottom_p0a bottom_p0a vss 5f    $ wire estimate, one cell
-Cw_bottom_p0b bottom_p0b vss 5f    $ wire estimate, one cell
-Cw_bottom_p1  bottom_p1  vss 10f   $ wire estimate, two cells
-Cw_bottom_p2  bottom_p2  vss 10f   $ wire estimate, two cells
-Cw_bottom_p3  bottom_p3  vss 10f   $ wire estimate, two cells
-Cw_bottom_n0a bottom_n0a vss 5f    $ wire estimate, one cell
-Cw_bottom_n0b bottom_n0b vss 5f    $ wire estimate, one cell
-Cw_bottom_n1  bottom_n1  vss 10f   $ wire estimate, two cells
-Cw_bottom_n2  bottom_n2  vss 10f   $ wire estimate, two cells
-Cw_bottom_n3  bottom_n3  vss 10f   $ wire estimate, two cells
+* The MIM model has no bottom-plate parasitic. Each 185 fF cell is taken as
+* 5.3 fF of metal3 plate to substrate (area and fringe) plus 1.7 fF of strap.
+Cw_bottom_p0a bottom_p0a vss 7f    $ wire estimate, one cell
+Cw_bottom_p0b bottom_p0b vss 7f    $ wire estimate, one cell
+Cw_bottom_p1  bottom_p1  vss 14f   $ wire estimate, two cells
+Cw_bottom_p2  bottom_p2  vss 14f   $ wire estimate, two cells
+Cw_bottom_p3  bottom_p3  vss 14f   $ wire estimate, two cells
+Cw_bottom_n0a bottom_n0a vss 7f    $ wire estimate, one cell
+Cw_bottom_n0b bottom_n0b vss 7f    $ wire estimate, one cell
+Cw_bottom_n1  bottom_n1  vss 14f   $ wire estimate, two cells
+Cw_bottom_n2  bottom_n2  vss 14f   $ wire estimate, two cells
+Cw_bottom_n3  bottom_n3  vss 14f   $ wire estimate, two cells
 
 * ---- Signal nets
 Cw_sump       sump       vss 12f   $ wire estimate, metal4 strap to the OTA
