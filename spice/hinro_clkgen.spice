@@ -112,7 +112,7 @@ XHD4_MP  hd4_mid   hd4_nand vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 
 XHD4_BN  hdb4      hd4_mid  vss       vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08  ps=2.08
 XHD4_BP  hdb4      hd4_mid  vdd       vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
-* ---- fl3 and flb3 (u3 flip gates, 250 fF)
+* ---- fl3 and flb3 (u3 flip gates, 370 fF)
 XFL3_GN1 fl3_nand  phi2_buf fl3_stack vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XFL3_GN2 fl3_stack f3       vss       vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XFL3_GP1 fl3_nand  phi2_buf vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -126,7 +126,7 @@ XFL3_MP  fl3_mid   fl3_nand vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 a
 XFL3_BN  flb3      fl3_mid  vss       vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XFL3_BP  flb3      fl3_mid  vdd       vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* ---- hd3 and hdb3 (u3 hold gates, 250 fF)
+* ---- hd3 and hdb3 (u3 hold gates, 370 fF)
 XHD3_GN1 hd3_nand  phi2_buf hd3_stack vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XHD3_GN2 hd3_stack f3_n     vss       vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XHD3_GP1 hd3_nand  phi2_buf vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -140,7 +140,7 @@ XHD3_MP  hd3_mid   hd3_nand vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 a
 XHD3_BN  hdb3      hd3_mid  vss       vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XHD3_BP  hdb3      hd3_mid  vdd       vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* ---- fl2 and flb2 (u2 flip gates, 250 fF)
+* ---- fl2 and flb2 (u2 flip gates, 370 fF)
 XFL2_GN1 fl2_nand  phi2_buf fl2_stack vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XFL2_GN2 fl2_stack f2       vss       vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XFL2_GP1 fl2_nand  phi2_buf vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -154,7 +154,7 @@ XFL2_MP  fl2_mid   fl2_nand vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 a
 XFL2_BN  flb2      fl2_mid  vss       vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XFL2_BP  flb2      fl2_mid  vdd       vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* ---- hd2 and hdb2 (u2 hold gates, 250 fF)
+* ---- hd2 and hdb2 (u2 hold gates, 370 fF)
 XHD2_GN1 hd2_nand  phi2_buf hd2_stack vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XHD2_GN2 hd2_stack f2_n     vss       vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XHD2_GP1 hd2_nand  phi2_buf vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -168,7 +168,7 @@ XHD2_MP  hd2_mid   hd2_nand vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 a
 XHD2_BN  hdb2      hd2_mid  vss       vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XHD2_BP  hdb2      hd2_mid  vdd       vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* ---- fl1 and flb1 (u1 flip gates, 250 fF)
+* ---- fl1 and flb1 (u1 flip gates, 370 fF)
 XFL1_GN1 fl1_nand  phi2_buf fl1_stack vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XFL1_GN2 fl1_stack f1       vss       vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XFL1_GP1 fl1_nand  phi2_buf vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -182,7 +182,7 @@ XFL1_MP  fl1_mid   fl1_nand vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 a
 XFL1_BN  flb1      fl1_mid  vss       vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XFL1_BP  flb1      fl1_mid  vdd       vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* ---- hd1 and hdb1 (u1 hold gates, 250 fF)
+* ---- hd1 and hdb1 (u1 hold gates, 370 fF)
 XHD1_GN1 hd1_nand  phi2_buf hd1_stack vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XHD1_GN2 hd1_stack f1_n     vss       vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XHD1_GP1 hd1_nand  phi2_buf vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
