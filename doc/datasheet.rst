@@ -66,12 +66,16 @@ nodes are reset to vsum, the bottom plates of all capacitor units track the
 input, the OTA outputs are tied to vocm and the PMOS gates are restored to
 vpcm. The summing-node reset (p1) opens before the bottom plates (p1d), so the
 sample is taken on the bottom plates. In phi2 the flip units connect their
-bottom plates to the output and the others to vocm, and the converter samples
-the output at the fall of phi2.
+bottom plates to the output. The hold switches join the bottom plates of each
+unit that does not flip to those of its twin on the other side, so the
+differential charge moves as it would to a fixed level while the pair's
+common mode stays at the sampled input CM. The converter samples the output
+at the fall of phi2.
 
-Each side has five units, u0a and u0b of 125 fF and u1, u2 and u3 of 250 fF,
-so the input capacitance is 1 pF per side at every gain. The gain code is
-decoded as follows.
+Each side has five units, u0a and u0b of one 185 fF cell and u1, u2 and u3 of
+two, so the input capacitance is 1.5 pF per side at every gain. The cell is
+a 9.5 um square of cap_mim_m3_1, sized by the sampling noise at 85 C with the
+kit's low MIM corner (section 4.1). The gain code is decoded as follows.
 
 .. list-table::
    :header-rows: 1
@@ -413,9 +417,9 @@ come from the gm/Id and gm/gds sweep of doc/plots/gmid.png (``make gmid``).
        (section 7)
      -
    * - hinro_samp
-     - five units per side built from 125 fF MIM cells, LVT transmission
+     - five units per side built from 185 fF MIM cells, LVT transmission
        gates sized for their on-resistance at ss_000C_1v71 (at most 0.9 kOhm
-       for a 250 fF unit), summing-node reset to vsum, the hold units of both
+       for a 370 fF unit), summing-node reset to vsum, the hold units of both
        sides joined in phi2
      - none
    * - hinro_clkgen
@@ -565,8 +569,8 @@ table below lists them with the check that catches each.
      - Slip
      - Caught by
    * - tests/faults/hinro_samp_unit_typo.patch
-     - one 125 fF cell of the N side's gain-4 flip unit typed with a length
-       of 5.755 um in place of 7.755 um
+     - one 185 fF cell of the N side's gain-4 flip unit typed with a length
+       of 7.5 um in place of 9.5 um
      - gain_err_g4
    * - tests/faults/hinro_samp_sum_wire_unit.patch
      - the wire estimate on sump typed 1.2p in place of 12f

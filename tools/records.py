@@ -23,11 +23,11 @@ TIMEOUT = 7200          # seconds for one command
 
 # Every transistor bench of the sign-off at its rows' corners, once on the
 # schematic core and once on the drawn and extracted core; cp, which no row
-# reads, and idd, whose row is at tt_025C_1v80 alone, at the four sign-off
-# corners.
+# reads, and idd, whose row is at tt_025C_1v80 alone, at every sign-off
+# corner.
 CORNER_BENCHES = ["settle", "gain", "dcgain", "pm_diff", "pm_cmfb", "idd", "func", "startup", "cp", "model"]
-SIGNOFF_CORNERS = "tt_025C_1v80,ss_085C_1v71,ff_000C_1v89,ss_000C_1v71"
-CORNERS_OF = {"cp": ["--corner", SIGNOFF_CORNERS], "idd": ["--corner", SIGNOFF_CORNERS]}
+SIGNOFF_CORNERS = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
+CORNERS_OF = {"cp": ["--corner", ",".join(SIGNOFF_CORNERS)], "idd": ["--corner", ",".join(SIGNOFF_CORNERS)]}
 MISMATCH_CORNER = "ss_000C_1v71"
 NETLISTS = [("schematic", ["--schematic"]), ("extracted", [])]
 
@@ -77,6 +77,7 @@ CROSSING_BENCHES = [
     ("loop", "pm_diff"),
     ("sampling network and clocks", "gain"),
     ("whole amplifier", "func"),
+    ("model", "model"),
 ]
 
 RESULT = re.compile(r"^(\w+) (\S+)(?: (\w+=\S+))?: (.*)$")
@@ -134,7 +135,7 @@ class Runner:
 
     def __init__(self, cores, out, reuse=False):
         self.cores, self.out, self.reuse = cores, Path(out), reuse
-        self.out.mkdir(parents=True, exist_ok=True)
+        (ROOT / self.out).mkdir(parents=True, exist_ok=True)
         self.free = cores
         self.queue = []
         self.done = {}
@@ -145,9 +146,9 @@ class Runner:
         """Queue `signoff sim ARGUMENTS -j CORES --out FOLDER` under key."""
         cores = min(cores, self.cores)
         command = ["signoff", "sim"] + arguments + ["-j", str(cores), "--out", str(self.out / key)]
-        if self.reuse and (self.out / f"{key}.json").exists():
-            run = json.loads((self.out / f"{key}.json").read_text())
-            self.done[key] = (run["command"], (self.out / f"{key}.log").read_text(), run["seconds"], run["cores"])
+        if self.reuse and (ROOT / self.out / f"{key}.json").exists():
+            run = json.loads((ROOT / self.out / f"{key}.json").read_text())
+            self.done[key] = (run["command"], (ROOT / self.out / f"{key}.log").read_text(), run["seconds"], run["cores"])
             return
         self.queue.append(key)
         thread = threading.Thread(target=self._run, args=(key, command, cores))
@@ -167,8 +168,8 @@ class Runner:
         except subprocess.TimeoutExpired:
             output = f"records.py: the command had not finished after {TIMEOUT} s"
         seconds = time.monotonic() - start
-        (self.out / f"{key}.log").write_text(output)
-        (self.out / f"{key}.json").write_text(json.dumps({"command": " ".join(command), "seconds": seconds,
+        (ROOT / self.out / f"{key}.log").write_text(output)
+        (ROOT / self.out / f"{key}.json").write_text(json.dumps({"command": " ".join(command), "seconds": seconds,
                                                           "cores": cores}))
         with self.turn:
             self.free += cores
@@ -228,7 +229,7 @@ def limits_of(path=LIMITS):
     return found
 
 
-def corner_table(corner_runs, corners=SIGNOFF_CORNERS.split(","), limits=None):
+def corner_table(corner_runs, corners=SIGNOFF_CORNERS, limits=None):
     """Schematic / extracted figures of every bench at every corner, one row a figure.
 
     corner_runs maps (bench, netlist, condition) to {figure: value}; the
@@ -269,7 +270,7 @@ def short(value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the recorded benches and write doc/records.rst.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "records"), help="folder for the runs")
+    parser.add_argument("--out", default="build/records", help="folder for the runs, relative to the project's root")
     parser.add_argument("--cores", type=int, default=7, help="cores for all runs together")
     parser.add_argument("--reuse", action="store_true", help="take the runs already in --out and run only the missing ones")
     args = parser.parse_args(argv)
@@ -277,7 +278,7 @@ def main(argv=None):
     failed = []
 
     # The mismatch runs first, as they are the longest, with the one-core runs
-    # beside them and the four-corner runs after.
+    # beside them and the runs at every corner after.
     for netlist, flag in NETLISTS:
         runner.add(f"mismatch_{netlist}", [SIGNOFF, "settle", "--corner", MISMATCH_CORNER,
                                            "--samples", "30"] + flag, 3)
@@ -307,10 +308,10 @@ def main(argv=None):
             "not among them.", ""]
 
     corner_runs = {}
-    text += section("1. Schematic and extracted core at the four corners", "=")
+    text += section(f"1. Schematic and extracted core at the {len(SIGNOFF_CORNERS)} corners", "=")
     text += ["Each bench of the sign-off runs at its rows' corners twice: with the core's",
              "schematic (``--schematic``) and with the extracted core, as CI runs it; cp,",
-             "which no row reads, and idd run at the four sign-off corners. The",
+             "which no row reads, and idd run at every sign-off corner. The",
              f"mismatch rows are 30 seeds of settle at {MISMATCH_CORNER}, each time on both",
              "netlists. Each table gives the figures the bench printed and what the",
              "sign-off found against the locked rows.", ""]
@@ -346,7 +347,7 @@ def main(argv=None):
     number = len(RUNS) + 2
     text += section(f"{number}. Crossings", "=")
     text += ["Each block's shortest bench is run once at each crossing of the",
-             "specification's ranges that the four sign-off corners leave out. Each table",
+             "specification's ranges that the sign-off corners leave out. Each table",
              "gives the figures and what the sign-off found against the locked rows.", ""]
     for index, (corner, about) in enumerate(CROSSINGS, 1):
         text += section(f"{number}.{index} {corner}", "-")
