@@ -187,8 +187,12 @@ Noise and SFDR are estimates of the model (section 9), which takes its
 parameters from block simulations at each corner. ngspice has no periodic
 noise analysis, so the OTA's noise in phi2 is integrated from .noise of the
 held amplifier and the sampled terms are added as kT/C. The table below gives
-the input-referred terms at gain 4 in uV rms, on the extracted core, from
-doc/records.rst section 1.11 (``signoff sim signoff/hinro.toml model``).
+the input-referred terms at gain 4 in uV rms on the extracted core, from
+``signoff sim signoff/hinro.toml model --corner CORNER --samples 0 -j 1`` on
+this revision, with the sampling cells of 9.5 um. The amplifier's total is the
+noise_in_g4 row (at most 150 uV). The converter's own kT/C, its switch opening
+on 1 pF of cap_mim_m3_1 per side, is the converter's term and is given beside
+it with the root-sum-square of the two.
 
 .. list-table::
    :header-rows: 1
@@ -197,62 +201,83 @@ doc/records.rst section 1.11 (``signoff sim signoff/hinro.toml model``).
      - Sampling, 2kT (Cs + Cp) / Cs^2
      - Cc restore
      - OTA in phi2
-     - Total (noise_in_g4, at most 150)
+     - Amplifier total
+     - Converter's kT/C
+     - Root-sum-square
      - SFDR (dB, at least 66)
    * - tt_025C_1v80
-     - 106.7
-     - 36.9
-     - 76.1
-     - 136.2
-     - 92.1
-   * - ss_085C_1v71
-     - 107.5
-     - 37.0
-     - 81.2
-     - 139.7
      - 83.4
+     - 33.5
+     - 71.8
+     - 115.0
+     - 22.7
+     - 117.2
+     - 93.0
+   * - ss_085C_1v71
+     - 84.6
+     - 34.0
+     - 77.7
+     - 119.8
+     - 23.5
+     - 122.1
+     - 84.2
    * - ff_000C_1v89
-     - 111.8
-     - 38.7
-     - 76.2
-     - 140.7
-     - 94.9
+     - 86.6
+     - 34.8
+     - 71.1
+     - 117.4
+     - 23.2
+     - 119.6
+     - 95.9
    * - ss_000C_1v71
-     - 94.2
-     - 32.9
-     - 75.7
-     - 125.3
-     - 94.6
+     - 74.0
+     - 30.1
+     - 72.6
+     - 108.0
+     - 20.5
+     - 109.9
+     - 95.4
+   * - ss_085C_1v71_rclow
+     - 98.9
+     - 39.5
+     - 84.7
+     - 136.1
+     - 26.5
+     - 138.6
+     - 83.6
 
-The sampling term is largest at ff_000C_1v89, where the low-capacitance
-corner leaves 0.87 pF of units per side, and the summing nodes' 382 to
-392 fF of parasitic add 18 to 20 % to it. The CMFB's refresh capacitors add 30 to 34 uV rms
-to the output common mode and nothing to the differential output. The OTA's
-input-referred density at tt_025C_1v80 is plotted in
-doc/plots/model_noise.png; the flicker part below 100 kHz adds about 5 % to
-the OTA term.
+The sampling term is largest at ss_085C_1v71_rclow, where the kit's low MIM
+corner leaves 1.30 pF of cells per side at 85 C. The summing nodes' 371 to
+392 fF of parasitic raise it by 11 to 14 %. The converter's term adds 1.9 to
+2.5 uV to the amplifier's total. The CMFB's refresh capacitors add 30 to
+39 uV rms to the output common mode and nothing to the differential output.
+The OTA's input-referred density at tt_025C_1v80 is plotted in
+doc/plots/model_noise.png, and the flicker part below 100 kHz adds about 5 %
+to the OTA term.
 
 SFDR is that of a full-scale 0.996 MHz sine at gain 4 through the model, 512
 coherent samples each read 0.2 ns before phi2 falls
-(doc/plots/model_sfdr.png). At tt_025C_1v80 the third harmonic sets it,
-and it comes from the
-OTA's gain falling with swing (doc/plots/model_gain_swing.png), which is
-least at ss_085C_1v71: 68.5 dB at zero and 64.8 dB at +-0.4 V. The model
-holds no capacitor voltage coefficient and no switch nonlinearity, so the
-figure is that of the OTA and the loop alone.
+(doc/plots/model_sfdr.png). At tt_025C_1v80 the third harmonic sets it, and
+it comes from the OTA's gain falling with swing
+(doc/plots/model_gain_swing.png), which is least at ss_085C_1v71_rclow:
+68.2 dB at zero and 64.6 dB at +-0.4 V. The model holds no capacitor voltage
+coefficient and no switch nonlinearity, so the figure is that of the OTA and
+the loop alone.
 
-The cells' mismatch (the kit's MIM matching parameter over the 125 fF cell's
-area, 0.06 % a cell) gives a gain sigma of 0.026 % at gain 4.
+The cells' mismatch (the kit's MIM matching parameter over each cell's area,
+0.05 % for a 9.5 um cell) gives a gain sigma of 0.021 % at gain 4.
 
 4.2 Model against transistors
 -----------------------------
 
 The model's settling error from 40 to 47 ns into phi2 agrees with the
 transistors' within 0.0012 % of full scale at every corner (model_agree, at
-most 0.02 %). Both are near zero there, so the model also reports its error
-at the instants where the transistors' error falls to 1 % and to 0.1 %. The
-table below gives those instants and the model's error at them, on the
-extracted core.
+most 0.02 %). Both are near zero there, so the model is also held to the
+transistors where the error can still be seen: its error at the instant the
+transistors' error falls to 0.1 % must lie within 0.02 % of 0.1 % (the
+project's row agree_01pct). The table below gives the instants at which the
+transistors reach 1 % and 0.1 % and the model's error there, from the same
+runs as section 4.1.
 
 .. list-table::
    :header-rows: 1
@@ -262,40 +287,119 @@ extracted core.
      - Model there (%)
      - Transistors at 0.1 % (ns)
      - Model there (%)
+     - agree_01pct (%)
      - Error from 40 ns, model / transistors (%)
    * - tt_025C_1v80
-     - 13.65
-     - 0.906
-     - 20.20
-     - 0.087
-     - 0.00007 / 0.0012
+     - 12.79
+     - 1.014
+     - 18.96
+     - 0.0994
+     - 0.0006
+     - 0.00004 / 0.0008
    * - ss_085C_1v71
-     - 16.82
-     - 0.870
-     - 25.06
-     - 0.078
-     - 0.0010 / 0.0008
+     - 16.01
+     - 0.982
+     - 23.89
+     - 0.0926
+     - 0.0074
+     - 0.0007 / 0.0005
    * - ff_000C_1v89
-     - 11.97
-     - 0.901
-     - 17.69
-     - 0.088
-     - 0.00001 / 0.0012
+     - 11.05
+     - 1.009
+     - 16.38
+     - 0.0994
+     - 0.0006
+     - 0.000003 / 0.0008
    * - ss_000C_1v71
-     - 14.27
-     - 0.983
-     - 21.11
-     - 0.094
-     - 0.0001 / 0.0007
+     - 13.54
+     - 1.069
+     - 20.08
+     - 0.1037
+     - 0.0037
+     - 0.00009 / 0.0005
+   * - ss_085C_1v71_rclow
+     - 13.97
+     - 0.948
+     - 20.77
+     - 0.0897
+     - 0.0103
+     - 0.0001 / 0.0013
 
-Over the linear part of the step the model's error runs up to 13 % below the
-transistors' (doc/plots/model_settle.png), and in the first nanosecond its
-output moves further than theirs. From about 30 ns on, the transistors keep an error of about
-0.001 % that the model has not, a slow tail that the two-pole model leaves
-out. The loop gain that the model fits from 1 MHz to 500 MHz is plotted over
-the transistors' in doc/plots/model_loop.png; below 100 kHz the bench's 1 GH
-DC paths hold the transistors' loop gain down, and above 1 GHz the model has
-no third pole.
+The model once read 2 to 22 % low at these instants, and agree_01pct was
+0.0219 % at ss_085C_1v71 and 0.0226 % at ss_085C_1v71_rclow. Its two poles
+were fitted to the held deck's loop gain from 1 MHz to 500 MHz. Above about
+three times the crossover that loop gain carries more poles and zeros than
+the model's second pole can follow, so the fit traded the crossover region
+for the band's upper end. It left C_a 4 % low at
+ss_085C_1v71, the model's loop gain near the crossover 2 to 3 % high, and its
+step about 5 % too fast in time constant. The poles are now fitted from 0.1 to
+3 times the measured crossover, which sets the dominant closed-loop pole. The
+other two suspects were measured. The held deck read again at the settled
++FS output (+0.4 V) gives Gm within 0.03 % of its value at zero at every
+corner, so Gm does not fall with swing. The converter's switch reads 101 to
+252 Ohm there against 83 to 369 Ohm at zero, and the model now takes Gm, C_a,
+tau2 and R from both points (section 9.2). The table below gives agree_01pct
+for each model on the same extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - tt_025C_1v80
+     - ss_085C_1v71
+     - ff_000C_1v89
+     - ss_000C_1v71
+     - ss_085C_1v71_rclow
+   * - poles from 1 to 500 MHz, 7.755 um cells
+     - 0.0126
+     - 0.0219
+     - 0.0117
+     - 0.0065
+     - 0.0226
+   * - poles about the crossover with the +FS point, 7.755 um cells
+     - 0.0047
+     - 0.0103
+     - 0.0065
+     - 0.0013
+     - 0.0113
+   * - the same, 9.5 um cells
+     - 0.0006
+     - 0.0074
+     - 0.0006
+     - 0.0037
+     - 0.0103
+
+The model's step still decays 1 to 2.5 % faster than the transistors'
+(3.34 against 3.42 ns from 12 to 20 ns at ss_085C_1v71). A seventh-order
+rational fit of the held loop gain there puts its dominant closed-loop pole at
+3.42 to 3.50 ns, so what remains is structure that two poles cannot hold. A
+pole and zero near 10 to 18 MHz, less than 1 % apart at every corner, are part
+of it and add a closed-loop pole of 9 to 15 ns with a very small residue.
+
+From about 35 ns on, the transistors keep an error of 0.0005 to 0.0013 % that
+the model has not. It is not numerical, because the model's transistor step
+rerun with reltol 1e-6 and 50 ps steps gives the same waveform within 0.1 uV
+(ss_085C_1v71 and tt_025C_1v80, 7.755 um cells). The same step with its
+inner nodes saved (ss_085C_1v71, 9.5 um cells) shows where it comes from. The
+differential output crosses its final value near 42 ns, overshoots it by up to
+6 uV near 60 ns and returns over about 50 ns. Over the same time the common
+mode and the bias lines recover from the slewing. The NMOS cascode bias vbnc
+and the cascode sources' common mode rise to 1.0 and 0.9 mV above their final
+values between 45 and 60 ns. The output CM falls from 0.85 mV above its final
+value at 30 ns, cmc from 0.52 mV, and the vsum replica, which the summing-node
+reset in phi1 leaves 3.7 mV high, from 2.1 mV. All of them settle with 25 to
+50 ns. At the +FS output the two halves sit at different operating points, so
+this recovery moves the OTA's finite-gain error and with it the differential
+output. The model has no common mode and no bias network, so it lacks the
+tail. The kit's cap_mim_m3_1 model has no dielectric absorption, so none is in
+the tail, and silicon would add its own. The switches' charge injection acts at
+the phase's edges. The transistor step starts from a converter sample 17 to
+22 mV beyond the model's -FS (the converter's switch injects as it opens,
+section 4.3), which scales its error by 2 to 3 % and does not reach the tail.
+
+The loop gain that the model fits is plotted over the transistors' in
+doc/plots/model_loop.png. Below 100 kHz the bench's 1 GH DC paths hold the
+transistors' loop gain down, and above 1 GHz the model has no third pole.
 
 4.3 Converter interface
 -----------------------
@@ -644,8 +748,13 @@ built on benches/held_loop.inc as dcgain and pm_diff are.
    * - k
      - held deck, PMOS-gate swing over the core's input at 1 MHz
    * - Cs, Cf, Cc, the converter's C
-     - .ac of one kit MIM cell of each size (reference deck); Cs is 8 and Cf
-       is 2 cells of 125 fF
+     - every MIM capacitor is found by its nets in the simulated netlist, and
+       each size is simulated once by .ac in the reference deck; Cs is the
+       sum of the cells on a summing node and Cf the sum of those whose
+       bottom plate a p2 or fl4 switch joins to the output, each the mean of
+       the two sides; Cc lies between each core input and its PMOS-pair gate,
+       the converter's C between cp or cn and vss in
+       benches/converter_load.inc
    * - Cp
      - held deck, summing nodes at 10 MHz with the outputs at AC ground, less
        Cs
@@ -654,9 +763,13 @@ built on benches/held_loop.inc as dcgain and pm_diff are.
        seventh-order polynomial of the core's input in its output, to +-0.44 V
    * - C_a and tau2, the two poles
      - held deck, loop gain by double injection at the core's inputs, fitted
-       from 1 MHz to 500 MHz with R and C of the converter held
+       from 0.1 to 3 times its crossover with R and C of the converter held
    * - R of the converter's switch
      - held deck, converter voltage over output voltage from 10 to 300 MHz
+   * - Gm, C_a, tau2 and R at the settled +FS output
+     - the same runs again with the outputs held 0.4 V apart by the sense
+       capacitors' DC paths and the core given the input that the ramp needs
+       there
    * - I_N, the slewing current
      - Gm with the PMOS gates grounded times Id/gm of the NMOS pair's devices
        from the operating point
@@ -666,16 +779,18 @@ built on benches/held_loop.inc as dcgain and pm_diff are.
      - held deck, .noise at the outputs from 100 Hz to 10 GHz, in the default
        sparse solver
    * - cell mismatch
-     - the kit's sw_mm_cmim over the square root of the cell's area, read from
-       the kit's global model parameters
+     - the kit's sw_mm_cmim over the square root of each cell's area, read
+       from the kit's global model parameters
    * - CMFB capacitors
-     - sense and refresh MIM sizes found by their nets in the netlist, scaled
-       from the unit cell by area
+     - sense and refresh MIM sizes found by their nets in the netlist, each
+       size simulated in the reference deck
 
 A lone res_high_po in the reference deck must give 4kTR of noise within
 20 %, or the model fails. The model fails as well on any missing, garbled or
-repeated simulation figure, on a ramp that does not reach +-0.44 V, and on
-a loop-gain fit that does not converge.
+repeated simulation figure, on a ramp that does not reach +-0.44 V, on
+a loop-gain fit that does not converge, on a MIM capacitor without plain w
+and l, and on sampling cells that do not split alike on both sides into
+flipped and held ones.
 
 9.2 Amplification phase
 -----------------------
@@ -691,11 +806,15 @@ switches close,
 
    C dv_c/dt = (v_out - v_c) / R
 
+   X(v_out) = X_0 + (X_FS - X_0) (v_out / v_FS)^2   for X = Gm, C_a, tau2, R
+
 where e is the summing nodes' differential voltage from charge conservation,
 e2 the OTA's drive behind its second pole, v_A(v) the input that holds the
 output at v (the polynomial whose slope is 1 / A(v)), v_c the converter's
 voltage and C its capacitance. The tanh limits the differential output
-current at 2 I_N, as both pairs steer fully. At phi2's rise the switch to
+current at 2 I_N, as both pairs steer fully. Gm, C_a, tau2 and R are read at
+zero (X_0) and at the settled +FS output v_FS (X_FS), and the two halves of
+the circuit make each of them even in v_out. At phi2's rise the switch to
 the converter closes and the converter's held sample shares charge with the
 output, which the p1 tie left at zero; the flip switches close a flip delay
 later, and the output then moves by charge conservation at the output and
@@ -729,10 +848,15 @@ one ngspice run of benches/settle.py's deck with six periods at -FS and one
      - abs(settle_err_pct - tran_err_pct), the model_agree row
    * - agree_1pct, agree_01pct
      - the model's error at the last instant at which the transistors' error
-       is 1 % and 0.1 %, less 1 % and 0.1 %, in % of the step; no row
+       is 1 % and 0.1 %, less 1 % and 0.1 %, in % of the step; agree_01pct
+       is the project's row agree_01pct (at most 0.02 % at every corner), and
+       agree_1pct has no row
    * - noise_in_uv
-     - the input-referred noise estimate at gain 4 (section 4.1), the
-       noise_in_g4 row
+     - the amplifier's input-referred noise estimate at gain 4 (section
+       4.1), the noise_in_g4 row
+   * - noise_converter_uv, noise_with_converter_uv
+     - the converter's own kT/C referred to the amplifier's input at gain 4,
+       and its root-sum-square with noise_in_uv; no row
    * - sfdr_db
      - 512 samples of a full-scale 0.996 MHz sine (51 cycles, coherent), each
        sample one phase of the model read 0.2 ns before phi2 falls, the
@@ -756,6 +880,15 @@ it as kT/C terms:
 The CMFB's refresh capacitors sample kT Cr each, which moves cmc and with it
 only the output CM, by sqrt(kT Cr / 2) / (Cs_cmfb + Cr) rms. That figure is
 printed in the bench's log, and no differential term is added for it.
+
+The converter's switch, opening on its capacitor C, leaves kT/C on each side.
+Referred to the amplifier's input through the closed-loop gain G_cl at gain 4
+it is
+
+   converter: sqrt(2 kT / C) / G_cl
+
+This term belongs to the converter, so it stays out of noise_in_uv and is
+printed beside it with the root-sum-square of the two.
 
 10. Curves
 ==========

@@ -200,7 +200,7 @@ alter izp acmag=0
 alter izn acmag=0
 
 * ---- the same at the settled +FS output ----
-* The sense paths hold the outputs FINAL_SWING apart and the series sources
+* The sense paths hold the outputs {FINAL_SWING:g} V apart and the series sources
 * give the core the input that the ramp needs there, so the paths carry only
 * the small rest and every device sits where the step settles.
 save v(cp) v(cn) i(vzp) i(vzn)
