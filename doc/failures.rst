@@ -403,3 +403,43 @@ traced further. The loop fit's lower bound on tau2 was raised from 0 to 1 ps,
 so that no phase is integrated with a zero time constant, and the patch now
 types 1.2p, a slip that leaves a working circuit. The model then prints
 157.5 to 184.8 uV at the four corners, all over the row's 150 uV.
+
+1.38 Noise over its limit at 85 C with the low MIM corner
+----------------------------------------------------------
+
+At ss_085C_1v71_rclow the model's noise estimate read 161.7 uV against the
+150 uV of noise_in_g4 (``signoff sim signoff/hinro.toml model --corner
+ss_085C_1v71_rclow``, extracted core, 1 pF of units a side). The kit's low
+MIM corner left 0.87 pF of cells a side at 85 C, so the sampling term
+2kT (Cs + Cp) / Cs^2 alone was 127.5 uV, beside 89.4 uV from the OTA in phi2
+and 43.8 uV from the Cc restore. The four corners of the first sign-off
+paired low capacitance only with 0 C, so the case was never run. The cell
+grew from 7.755 to 9.5 um, 1.5 pF a side at tt. At gain 4 the feedback
+factor rises towards its ideal 1/4 with the larger cells while the 1 pF
+converter still sets most of the load, so the loop got faster, not slower:
+the estimate is now 136.1 uV there (sampling 98.9, Cc restore 39.5, OTA
+84.7 uV) and the transistors reach 0.1 % at 20.77 ns against 22.26 ns.
+
+1.39 Model reading a fixed unit cell
+------------------------------------
+
+The first run of the model with the 9.5 um cells printed 152.0 uV at
+tt_025C_1v80 and 180.5 uV at ss_085C_1v71_rclow, both over the row. Its
+reference deck still simulated a 7.755 um cell and took the unit count and
+the flipped count from constants, so it read Cs as 1 pF and put the other
+0.5 pF into Cp (874 fF). The model now reads every capacitor it uses from the
+simulated netlist (the cells on each summing node, which of them the p2 and
+fl4 switches flip, Cc by its nets, the CMFB capacitors and the converter's),
+and a pytest case holds it to a netlist whose cells differ.
+
+1.40 Model poles fitted over too wide a band
+--------------------------------------------
+
+The model's error at the instant the transistors reach 0.1 % was 0.0219 % of
+full scale off at ss_085C_1v71 and 0.0226 % at ss_085C_1v71_rclow, over the
+0.02 % of agree_01pct. Its two poles were fitted to the held loop gain from
+1 MHz to 500 MHz, and above about three times the crossover that loop gain
+has more poles and zeros than the second pole can follow, so C_a came out
+4 % low and the model's step 5 % too fast. The fit now spans 0.1 to 3 times
+the measured crossover, and agree_01pct is at most 0.0103 % at the five
+corners (datasheet section 4.2).

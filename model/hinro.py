@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -442,13 +443,18 @@ def main():
         temp_c = float(os.environ["SIGNOFF_TEMP"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
-        sim = blocks.simulate_blocks(folder / "blocks", header, netlist, vdd, temp_c)
+
+        # The transistor step needs no block figure, so it runs beside the
+        # block simulations, each in its own ngspice process.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            tran_run = pool.submit(transistor_step, folder / "step", vdd)
+            sim = blocks.simulate_blocks(folder / "blocks", header, netlist, vdd, temp_c)
+            t_tran, tran_out, tran_final, tran_initial = tran_run.result()
         check_poly_noise(sim)
         p, residual = parameters(sim, header, Path(netlist).read_text(errors="replace"))
 
         time, model_out, final, held = step(p)
         model_error = error_curve(time, model_out, final, held)
-        t_tran, tran_out, tran_final, tran_initial = transistor_step(folder / "step", vdd)
         tran_error = error_curve(t_tran, tran_out, tran_final, tran_initial)
         model_at = lambda when: float(np.interp(when, time, model_error))
 
