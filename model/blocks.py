@@ -154,6 +154,8 @@ echo "flip_delay = $&flip_delay"
 op
 let vocm_err_mv = 1000*((v(outp) + v(outn))/2 - v(vocm_r))
 echo "vocm_err_mv = $&vocm_err_mv"
+let held_out = v(outp) - v(outn)
+set held_out = "$&held_out"
 {chr(10).join(gm_lines)}
 
 {loop_gain('loop.txt')}
@@ -202,12 +204,14 @@ alter izn acmag=0
 * ---- the same at the settled +FS output ----
 * The sense paths hold the outputs {FINAL_SWING:g} V apart and the series sources
 * give the core the input that the ramp needs there, so the paths carry only
-* the small rest and every device sits where the step settles.
+* the small rest and every device sits where the step settles. The paths move
+* the output from the held operating point's own differential level, which an
+* unequal pair of summing nodes can leave tens of millivolts from zero.
 save v(cp) v(cn) i(vzp) i(vzn)
 alter cgroundp = 1e-18
 alter cgroundn = 1e-18
-let sensep_final = @vsensep[dc] + {FINAL_SWING / 2}
-let sensen_final = @vsensen[dc] - {FINAL_SWING / 2}
+let sensep_final = @vsensep[dc] + ({FINAL_SWING:g} - $held_out)/2
+let sensen_final = @vsensen[dc] - ({FINAL_SWING:g} - $held_out)/2
 alter vsensep dc = $&sensep_final
 alter vsensen dc = $&sensen_final
 alter vzp dc = {-final_input / 2:.9g}
