@@ -443,3 +443,17 @@ has more poles and zeros than the second pole can follow, so C_a came out
 4 % low and the model's step 5 % too fast. The fit now spans 0.1 to 3 times
 the measured crossover, and agree_01pct is at most 0.0103 % at the five
 corners (datasheet section 4.2).
+
+1.41 Planted noise fault stopping the model again
+-------------------------------------------------
+
+With the model reading its loop a second time at the settled +FS output, the
+planted wire-estimate fault (1.2 pF on sump) stopped it at four of the five
+corners with "the held deck's output reads 0.4178 V, not 0.4 V" (``signoff
+run signoff/hinro.toml --only faults``), so the noise row again failed for
+want of a figure. The unequal summing nodes leave the held operating point
+18 mV from zero differential, and the sense paths moved the output by 0.4 V
+from there. They now move it by 0.4 V less that level, so the read is at
++FS on any pair of summing nodes. The faulted copy then prints 146.3 uV at
+tt_025C_1v80 and 175.2 uV at ss_085C_1v71_rclow, so the row fails, and the
+clean figures are unchanged (136.07 uV at ss_085C_1v71_rclow).

@@ -42,6 +42,23 @@ RUNS = [
      "A 20 fC kick on the CMFB servo's vcmb in a held phase 1, fast and cold: undershoot shows the servo loop's margin."),
     ("servo_kick", "ss_000C_1v71", None, 0,
      "The same kick at the slow, cold corner."),
+    ("servo_kick", "tt_025C_1v80", None, 0,
+     "The same kick at the typical corner."),
+    ("servo_kick", "ss_085C_1v71", None, 0,
+     "The same kick at the slow, hot corner."),
+    ("servo_kick", "ss_085C_1v71_rclow", None, 0,
+     "The same kick at the slow, hot corner with the kit's low resistor and capacitor corner."),
+    ("servo_gain", "tt_025C_1v80", None, 0,
+     "The CMFB servo's vcmb and the output CM after the gain code changes from 4 to 1 and back, clocked, at "
+     "the typical corner (R-11)."),
+    ("servo_gain", "ss_085C_1v71", None, 0,
+     "The same code changes at the slow, hot corner."),
+    ("servo_gain", "ff_000C_1v89", None, 0,
+     "The same code changes at the fast, cold corner."),
+    ("servo_gain", "ss_000C_1v71", None, 0,
+     "The same code changes at the slow, cold corner."),
+    ("servo_gain", "ss_085C_1v71_rclow", None, 0,
+     "The same code changes at the slow, hot corner with the low resistor and capacitor corner."),
     ("settle", "ss_085C_1v71", None, 30,
      "Settling and saturation margin in 30 mismatch seeds at the slow, hot corner, outside the locked mismatch corner (R-1)."),
     ("settle", "ff_000C_1v89", None, 30,
@@ -55,6 +72,8 @@ RUNS = [
      "The same two reads at the fast, cold corner."),
     ("gm_recycling", "ss_000C_1v71", None, 0,
      "The same two reads at the slow, cold corner."),
+    ("gm_recycling", "ss_085C_1v71_rclow", None, 0,
+     "The same two reads at the slow, hot corner with the low resistor and capacitor corner."),
     ("gain_open", "tt_025C_1v80", None, 0,
      "Gain and offset at gain 4 read 2 ns after phase 2 falls, with the converter switch open, and their shift "
      "from the read before it opens: what the converter's own sampling must cancel (R-3)."),
@@ -64,6 +83,8 @@ RUNS = [
      "The same read at the fast, cold corner."),
     ("gain_open", "ss_000C_1v71", None, 0,
      "The same read at the slow, cold corner."),
+    ("gain_open", "ss_085C_1v71_rclow", None, 0,
+     "The same read at the slow, hot corner with the low resistor and capacitor corner."),
 ]
 
 CROSSINGS = [
