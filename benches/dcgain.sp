@@ -39,10 +39,17 @@ end
 * ---- gain against swing ----
 * The loop holds the output near (vzn - vzp) over a feedback factor below 1,
 * so +-0.3 V on each source takes it past +-0.2 V per side whatever the
-* core's gain.
-alter @vzp[pwl] = [ 0 0 2u 0.3 62u -0.3 ]
-alter @vzn[pwl] = [ 0 0 2u -0.3 62u 0.3 ]
-tran 20n 62u 2u
+* core's gain. The ramp follows the clocked periods in one transient, with the
+* paths open as in the clocked run and their sources at the clocked levels.
+foreach path lsump lsumn lgatep lgaten lsensep lsensen lhold4 lhold3 lhold2 lhold1
+  alter $path = 1u
+end
+foreach path rsump rsumn rgatep rgaten rsensep rsensen rhold4 rhold3 rhold2 rhold1
+  alter $path = 1e9
+end
+alter @vzp[pwl] = [ 0 0 0.6u 0 2.6u 0.3 62.6u -0.3 ]
+alter @vzn[pwl] = [ 0 0 0.6u 0 2.6u -0.3 62.6u 0.3 ]
+tran 20n 62.6u 2.6u
 let vod = v(outp) - v(outn)
 let vid = v(breakn) - v(breakp)
 linearize vod vid

@@ -14,16 +14,17 @@
 .include ../spice/hinro_clkgen.spice
 .include ../spice/hinro_samp.spice
 
-* ---- clocks, starting in phi1 ----
+* ---- clocks, six periods from phi1, then phi2 held ----
 * phi1 is high from 0 to 47 ns and phi2 from 50 to 97 ns of every period, at
-* their 50 % points. The run starts in phi1, so its operating point has every
-* node at its reset level and the servo's vcmb near its clocked level, and the
-* levels settle in a few periods instead of a dozen.
-vphi1   phi1  0   pulse({vdd} 0 46.9n 0.2n 0.2n 52.8n 100n)
+* their 50 % points, and phi2 stays high from 550 ns. An operating point takes
+* the dc levels (phase 1 until the clocked run, then phi2 held) and a
+* transient takes the PWL from its start in phi1, where every node is at its
+* reset level and the servo's vcmb near its clocked level.
+vphi1   phi1  0   dc {vdd} pwl(0n {vdd} 46.9n {vdd} 47.1n 0 99.9n 0 100.1n {vdd} 146.9n {vdd} 147.1n 0 199.9n 0 200.1n {vdd} 246.9n {vdd} 247.1n 0 299.9n 0 300.1n {vdd} 346.9n {vdd} 347.1n 0 399.9n 0 400.1n {vdd} 446.9n {vdd} 447.1n 0 499.9n 0 500.1n {vdd} 546.9n {vdd} 547.1n 0)
 rphi1   phi1  phi1_r 100
-vphi2   phi2  0   pulse(0 {vdd} 49.9n 0.2n 0.2n 46.8n 100n)
+vphi2   phi2  0   dc 0 pwl(0n 0 49.9n 0 50.1n {vdd} 96.9n {vdd} 97.1n 0 149.9n 0 150.1n {vdd} 196.9n {vdd} 197.1n 0 249.9n 0 250.1n {vdd} 296.9n {vdd} 297.1n 0 349.9n 0 350.1n {vdd} 396.9n {vdd} 397.1n 0 449.9n 0 450.1n {vdd} 496.9n {vdd} 497.1n 0 549.9n 0 550.1n {vdd})
 rphi2   phi2  phi2_r 100
-vphi2b  phi2b 0   pulse({vdd} 0 49.9n 0.2n 0.2n 46.8n 100n)
+vphi2b  phi2b 0   dc {vdd} pwl(0n {vdd} 49.9n {vdd} 50.1n 0 96.9n 0 97.1n {vdd} 149.9n {vdd} 150.1n 0 196.9n 0 197.1n {vdd} 249.9n {vdd} 250.1n 0 296.9n 0 297.1n {vdd} 349.9n {vdd} 350.1n 0 396.9n 0 397.1n {vdd} 449.9n {vdd} 450.1n 0 496.9n 0 497.1n {vdd} 549.9n {vdd} 550.1n 0)
 rphi2b  phi2b phi2b_r 100
 
 * ---- gain code and quiet inputs ----
@@ -61,13 +62,11 @@ izn 0 sumn dc 0 ac 0
 * floats, the second with the sources at the first one's levels so that those
 * resistors carry no current, and for the clocked run, where 1 GOhm lets
 * less than 50 pA through. For that run the inductors are 1 uH, because
-* 1 GH over a sub-picosecond first step left the matrix so ill-conditioned
-* that the run stopped on "Timestep too small", mostly within 10 ps of its
-* start, at some corners (paths closed or open, with or without the shunt
-* below). After it the
-* inductors are 1 GH again, the sources take the clocked levels and the paths
-* close through 1 Ohm. One operating point alone left about 1 nA in each
-* path.
+* 1 GH over a sub-picosecond first step leaves the matrix so ill-conditioned
+* that a run stops on "Timestep too small" within 10 ps of its start at some
+* corners. After it the inductors are 1 GH again, the sources take the
+* clocked levels and the paths close through 1 Ohm for the held operating
+* point. One operating point alone left about 1 nA in each path.
 
 * ---- summing nodes, which are also the core's inputs ----
 Lsump   sump      dc_sump   1g
@@ -115,6 +114,12 @@ Vhold1  fix_hold1        0         0
 * ============================================================================
 * Clocked run and held phi2
 * ============================================================================
+
+* Every transient of a held bench starts in phi1 from the phase-1 operating
+* point with the paths open, and none starts from the held operating point,
+* because with the 1 GH paths closed the ramp of dcgain stopped within 10 ps
+* at ss_085C_1v71_rclow. A deck that needs a transient in the held phi2 runs
+* the clocked periods again and continues from the last phi2.
 
 * ---- levels at the phase-1 operating point ----
 .control
@@ -194,10 +199,8 @@ if holds1
 end
 
 * ---- clocks held in phi2 ----
-* A 1 s period keeps the held pulses from placing breakpoints in a later
-* transient.
 let supply = @vsupply[dc]
-alter @vphi1[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vphi2[pulse] = [ $&supply $&supply 0 1n 1n 1 2 ]
-alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter vphi1 dc = 0
+alter vphi2 dc = $&supply
+alter vphi2b dc = 0
 .endc
