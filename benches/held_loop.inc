@@ -19,7 +19,8 @@
 * their 50 % points, and phi2 stays high from 550 ns. An operating point takes
 * the dc levels (phase 1 until the clocked run, then phi2 held) and a
 * transient takes the PWL from its start in phi1, where every node is at its
-* reset level and the servo's vcmb near its clocked level.
+* reset level and the servo's vcmb near its clocked level. Each source stays
+* on one line, because the model's ramp deck swaps these lines for its own.
 vphi1   phi1  0   dc {vdd} pwl(0n {vdd} 46.9n {vdd} 47.1n 0 99.9n 0 100.1n {vdd} 146.9n {vdd} 147.1n 0 199.9n 0 200.1n {vdd} 246.9n {vdd} 247.1n 0 299.9n 0 300.1n {vdd} 346.9n {vdd} 347.1n 0 399.9n 0 400.1n {vdd} 446.9n {vdd} 447.1n 0 499.9n 0 500.1n {vdd} 546.9n {vdd} 547.1n 0)
 rphi1   phi1  phi1_r 100
 vphi2   phi2  0   dc 0 pwl(0n 0 49.9n 0 50.1n {vdd} 96.9n {vdd} 97.1n 0 149.9n 0 150.1n {vdd} 196.9n {vdd} 197.1n 0 249.9n 0 250.1n {vdd} 296.9n {vdd} 297.1n 0 349.9n 0 350.1n {vdd} 396.9n {vdd} 397.1n 0 449.9n 0 450.1n {vdd} 496.9n {vdd} 497.1n 0 549.9n 0 550.1n {vdd})
