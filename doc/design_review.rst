@@ -6,8 +6,9 @@ Hinro design review findings
 ===========
 
 The architecture of the amplifier was reviewed before design (DR-1 to DR-12),
-the first whole circuit after it (R-1 to R-6), and the servo CMFB and the
-joined hold units that came out of R-2 after that (A-1 to A-5, section 2).
+the first whole circuit after it (R-1 to R-6), the servo CMFB and the joined
+hold units that came out of R-2 after that (A-1 to A-5, section 2), and the
+signed-off amplifier with its core drawn (R-7 to R-13).
 Each finding is listed with the case that failed, its severity, the fix taken
 and the test or run that covers it. The status column gives what this
 revision's runs show: the figures are from doc/records.rst section 1, where
@@ -202,6 +203,75 @@ schematic / extracted where both matter.
        extracted Cp (at most 140.7 uV, 127.1 to 141.2 uV on the schematic);
        the 0.35 pF aim is not met (381.5 to 392.1 fF extracted) and stays in
        signoff/pending (summing_node_cp)
+   * - R-7
+     - model_agree compares the model's and the transistors' error from 40 ns
+       on, where both sit at their floor, so a model whose Gm is far off
+       would still pass; at the transistors' 0.1 % instant the model read
+       0.0219 % of full scale off at ss_085C_1v71.
+     - major
+     - The project row agree_01pct holds the model's error at that instant
+       to 0.02 % at every corner, and agree_1pct is printed. The poles are
+       fitted about the crossover and the loop is read again at +FS
+       (doc/failures.rst 1.40); the transistors' slow tail is traced to the
+       common mode and bias recovering from the slew (datasheet 4.2).
+     - model at every corner, agree_01pct gated in signoff/hinro.toml.
+     - AGREE_STATUS
+   * - R-8
+     - The datasheet said that the units that do not flip go to vocm in
+       phi2; the netlist joins each to its twin on the other side.
+     - minor
+     - The operation section describes the hold switches as built.
+     - Reading of datasheet section 3 against spice/hinro_samp.spice.
+     - closed
+   * - R-9
+     - The model took the unit cell, the flipped count and Cc from
+       constants, so it would not follow a drawn or resized network.
+     - major
+     - Every capacitor the model uses is read from the simulated netlist and
+       simulated by size (doc/failures.rst 1.39).
+     - pytest test_a_larger_unit_is_read_from_the_netlist on a typed netlist
+       with 9.5 um cells, and its garbled-input cases; model on both
+       netlists.
+     - closed
+   * - R-10
+     - The noise estimate stopped at the OTA outputs and did not state the
+       converter's own sampling term.
+     - minor
+     - The model prints the converter's kT/C, input-referred at gain 4, and
+       the root-sum-square with the amplifier's total; datasheet 4.1 gives
+       both.
+     - model at every corner (noise_converter_uv, noise_with_converter_uv);
+       pytest test_converter_sampling_noise_is_its_own.
+     - CONVERTER_STATUS
+   * - R-11
+     - The CMFB servo's recovery was recorded at two corners and never after
+       a change of gain code.
+     - minor
+     - servo_kick at the five corners; servo_gain changes the code 4 to 1
+       and back in a clocked run and follows vcmb and the output CM.
+     - servo_kick and servo_gain at the five corners (doc/records.rst).
+     - SERVO_STATUS
+   * - R-12
+     - ss_085C_1v71_rclow: the MIM cells are 0.87 pF a side and the noise
+       estimate read 161.7 uV against 150 uV.
+     - blocker
+     - The sign-off takes ss_085C_1v71_rclow as a fifth corner. The cells
+       grew from 7.755 to 9.5 um, 1.5 pF a side (doc/failures.rst 1.38).
+       GM_FIX
+     - every row at five corners; model noise terms at each.
+     - NOISE_STATUS
+   * - R-13
+     - dcgain gave no value at ss_085C_1v71_rclow: its ramp stopped 10 ps in
+       with "Timestep too small".
+     - major
+     - No held bench starts a transient from the held operating point; the
+       clocks carry DC levels for the operating points and a PWL from phi1
+       for the transients, and dcgain ramps after its own clocked periods
+       (doc/failures.rst 1.42).
+     - dcgain, pm_diff, pm_cmfb and cp at the five corners and the three
+       crossings on both netlists; model at the five corners and the
+       crossings.
+     - met: every run converged (64 of 64 held-bench runs, and the model)
 
 2. Review of the servo CMFB
 ===========================

@@ -457,3 +457,23 @@ from there. They now move it by 0.4 V less that level, so the read is at
 +FS on any pair of summing nodes. The faulted copy then prints 146.3 uV at
 tt_025C_1v80 and 175.2 uV at ss_085C_1v71_rclow, so the row fails, and the
 clean figures are unchanged (136.07 uV at ss_085C_1v71_rclow).
+
+1.42 dcgain's ramp stopping at the fifth corner
+-----------------------------------------------
+
+dcgain gave no a_swing_db at ss_085C_1v71_rclow on the extracted core: "TRAN:
+Timestep too small; time = 1e-11 ... trouble with node outp". Its clocked
+run had finished and a0_db (68.24 dB) was printed. The ramp stopped, a
+transient started from the held operating point with the DC paths closed
+through 1 GH, the same ill-conditioned start as in sections 1.32 and 1.35.
+The same deck ran to its end in plain ngspice and stopped only under the
+sign-off's HSPICE compatibility mode. No transient of the held benches now
+starts from a held operating point. The clock sources carry DC levels for
+the operating points (phase 1 before the clocked run, a held phi2 after it)
+and a six-period PWL that a transient follows from phi1. dcgain reopens the
+paths, runs the six clocked periods again and ramps the output in the same
+transient. Every held bench (dcgain, pm_diff, pm_cmfb, cp) then ran at the
+five corners and the three crossings on both netlists, and a0_db, pm_diff and
+pm_cmfb at the four earlier corners were unchanged. a_swing_db moved by 0.02
+to 0.19 dB, because the ramp now starts from the clocked state. dcgain takes
+about 70 s in place of 46 s.
