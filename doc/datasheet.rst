@@ -556,7 +556,7 @@ nodes' move with the input CM to a quarter at gain 4.
 ===============
 
 Each bench is named after the figures it prints. The plain decks and the
-settle command are run by ``signoff`` at the four corners below, and the
+settle command are run by ``signoff`` at the five corners below, and the
 mismatch rows by 30 fixed seeds of the settle bench at ss_000C_1v71. In
 ``signoff run signoff/hinro.toml`` the core is the extracted layout; the
 sampling network, clock generator and controller are their netlists.
@@ -589,6 +589,15 @@ sampling network, clock generator and controller are their netlists.
      - 1.71
      - 0
      - high
+   * - ss_085C_1v71_rclow
+     - ss
+     - 1.71
+     - 85
+     - low
+
+The fifth corner pairs the kit's low resistor and capacitor corner with
+85 C, where the MIM cells are smallest at the highest temperature, so the
+sampling noise is largest there.
 
 The benches feed the amplifier through these source impedances:
 vdd through 1 Ohm, the inputs through 1 kOhm with 1 ns edges, the clocks
@@ -640,10 +649,11 @@ cap_mim_m3_1 per side.
    * - cp
      - the summing nodes' parasitic capacitance at gain 1 in a held phi2,
        from .ac at 10 MHz less the units' own capacitance; no row reads it
-   * - pm_sweep, cm_kick, servo_kick
+   * - pm_sweep, cm_kick, servo_kick, servo_gain
      - recorded outside CI: the loop against the converter switch's
-       resistance, a phase-1 CM charge kick on the outputs, and a 20 fC kick
-       on vcmb in a held phase 1
+       resistance, a phase-1 CM charge kick on the outputs, a 20 fC kick
+       on vcmb in a held phase 1, and vcmb and the output CM, clocked, after
+       the gain code changes from 4 to 1 and back
    * - gm_recycling, gain_open
      - recorded outside CI: the OTA's Gm at gain 1 in a held phi2 with the
        PMOS pair driven and with its gates at AC ground, and the gain bench
@@ -658,6 +668,16 @@ its level through 1 GH from a fixed source. The CMFB control gets its DC from
 1 GH in series with a fixed source equal to each sense capacitor's voltage,
 so the CM loop stays closed at DC. Each of these benches prints vocm_err_mv,
 the output CM of the held operating point less vocm.
+
+No transient of these benches starts from the held operating point, because
+a transient started there with the paths closed through 1 GH is so badly
+conditioned that it stopped on "Timestep too small" at some corner in every
+variant tried (doc/failures.rst 1.32, 1.35 and 1.42). The clock sources carry
+DC levels for the operating points (phase 1 before the clocked run, phi2 held
+after it) and a six-period PWL that a transient follows from phi1, with the
+paths open through 1 GOhm and 1 uH. dcgain runs its ramp after six clocked
+periods of its own in the same transient. This start converges at the five
+corners and the three crossings of doc/records.rst on both netlists.
 
 The output is read while the converter switch is still closed, because the
 charge that switch injects as it opens belongs to the converter's own
