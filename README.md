@@ -87,10 +87,13 @@ Gm that the recycling pair adds (sections 4.1 to 4.4).
 The project needs the sign-off tool `signoff`, which runs the benches at every
 corner and holds each figure to the locked rows of the specification. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item stands in signoff/pending with its reason. It has two
-configurations: signoff/hinro.toml judges the whole amplifier, with the core
-as drawn and extracted, against every locked row, and signoff/hinro_core.toml
-judges the drawn core itself (DRC, LVS, extraction and its DC-gain row). The other
+that every failing item stands in signoff/pending with its reason. It has four
+configurations. signoff/hinro.toml judges the whole amplifier, with the core
+as drawn and extracted, against every locked row at the five corners, and
+signoff/hinro_core.toml judges the drawn core itself (DRC, LVS, extraction and
+its DC-gain row). signoff/hinro_samp.toml and signoff/hinro_clkgen.toml will
+judge the sampling network and the clock generator once they are drawn; until
+then they run their rows on the schematics and stand open. The other
 tools are ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen,
 KLayout, OpenROAD with its flow scripts under FLOW_HOME, the SKY130 kit under
 PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest.
