@@ -477,3 +477,27 @@ five corners and the three crossings on both netlists, and a0_db, pm_diff and
 pm_cmfb at the four earlier corners were unchanged. a_swing_db moved by 0.02
 to 0.19 dB, because the ramp now starts from the clocked state. dcgain takes
 about 70 s in place of 46 s.
+
+1.43 More Gm per microamp that the model could not follow
+---------------------------------------------------------
+
+Gm with the PMOS pair driven was 1.21 to 1.22 times Gm with its gates at AC
+ground, against the 1.35 aimed at. Three attempts were recorded on the
+schematic core (gm_recycling, model, settle and idd at tt_025C_1v80 and
+ss_085C_1v71_rclow). With alpha raised to 0.47 by the PMOS tail mirror the
+ratio was 1.259 and the noise rose from 138.7 to 139.5 uV at
+ss_085C_1v71_rclow, because the Cc restore term grows with gm10 / Gm. With
+alpha 0.6 and Cc unchanged the ratio reached 1.361 and the noise 140.5 uV.
+With alpha 0.525 (one mirror finger moved from the vbp sink to the vbpt
+sink), the pair and its replicas at L 0.35 and Cc of 0.8 pF, the ratio was
+1.352 to 1.369, the noise 134.3 uV and the 0.1 % instant 20.5 ns at
+ss_085C_1v71 on the schematic. That version was drawn (DRC and LVS clean,
+the same area) and gave 1.344 to 1.362 extracted, every locked row met at the
+corners that were run, and pm_diff down to 67.2 deg. On the extracted core at
+ff_000C_1v89 the model then read 2.19 % where the transistors reached 1 %
+and 0.244 % where they reached 0.1 % (agree_01pct 0.144 %), because the
+transistors settled faster than the model's two poles and single slewing
+limit allow. A model that slews at 2 (I_N + I_P) brought that to 0.108 % but
+moved the model 50 % further off at ss_085C_1v71_rclow on the kept circuit,
+so neither was kept. The circuit stays at alpha 0.35, and the ratio and the
+0.1 % instant stand in signoff/pending.
