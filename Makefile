@@ -76,11 +76,29 @@ check: test signoff
 bench: rtl
 	for name in $(BENCHES); do signoff sim signoff/hinro.toml $$name --corner tt_025C_1v80 --samples 0 || exit 1; done
 
+# The configurations run side by side, because the small ones fit into the
+# cores that the amplifier's fault runs leave idle. Each log is printed whole
+# once all have finished, and any failure fails the target.
+SIGNOFF_LOGS := $(BUILD)/signoff-logs
+
 signoff: rtl
+	rm -rf $(SIGNOFF_LOGS)
+	mkdir -p $(SIGNOFF_LOGS)
+	@runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
+	  runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+	  name=$${run#*:}; \
+	  if wait $${run%%:*}; then verdict=0; else verdict=$$?; status=1; fi; \
+	  echo "==== signoff run signoff/$$name.toml (exit $$verdict) ===="; \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
