@@ -914,10 +914,11 @@ printed beside it with the root-sum-square of the two.
 ==========
 
 The plots in doc/plots are drawn by ``make plots`` (tools/plots.py) from the
-runs named in each plot's title, all at tt_025C_1v80 with the extracted core;
-the model's were drawn from the records run with ``python3 tools/plots.py
---model-runs OUT/model_extracted/spec --model-run-name "make records"``,
-where OUT is the records run's folder. The table below lists them.
+runs named in each plot's title, all at tt_025C_1v80 with the extracted core.
+The ones in this revision come from one ``signoff run signoff/hinro.toml``
+that .ci/run made in a clean clone of the tree with the 9.5 um cells, its
+build/signoff/hinro folder read by ``make plots``. The table below lists
+them.
 
 .. list-table::
    :header-rows: 1
@@ -933,19 +934,19 @@ where OUT is the records run's folder. The table below lists them.
      - ``signoff run signoff/hinro.toml``, pm_diff
    * - model_settle.png
      - the model's step over the transistors', and both errors
-     - ``make records``, model on the extracted core
+     - ``signoff run signoff/hinro.toml``, model
    * - model_gain_swing.png
      - the OTA's gain against differential output swing
-     - ``make records``, model
+     - ``signoff run signoff/hinro.toml``, model
    * - model_loop.png
      - loop gain at gain 4, transistors and the model's two poles
-     - ``make records``, model
+     - ``signoff run signoff/hinro.toml``, model
    * - model_noise.png
      - input-referred density of the OTA in phi2
-     - ``make records``, model
+     - ``signoff run signoff/hinro.toml``, model
    * - model_sfdr.png
      - spectrum of a full-scale 0.996 MHz sine through the model
-     - ``make records``, model
+     - ``signoff run signoff/hinro.toml``, model
    * - gmid.png
      - gm/Id and gm/gds of the kit's devices
      - ``make gmid``
