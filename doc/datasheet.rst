@@ -121,11 +121,8 @@ generator and controller are simulated from their netlists in both, the first
 two with their estimated wire and bottom-plate loads. The limits are those of
 the specification. Each cell gives schematic / extracted. The model's rows
 (model.*) are the figures of the model bench, whose block simulations and
-transistor step ran on each of the two netlists. The runs of the model,
-gm_recycling and gain_open benches were made on this revision; the others
-were taken over from the records run of the previous revision with
-``--reuse``, because no circuit, bench deck or bench script that they run has
-changed since.
+transistor step ran on each of the two netlists. Every run was made on this
+revision, at the five corners of the sign-off.
 
 The figures named after a row are judged by it: the row's limit holds at
 every corner, and the mismatch rows in every one of 30 seeds at
@@ -135,44 +132,46 @@ that one netlist's run did not print.
 .. include:: corners.rst
 
 In 30 mismatch seeds at ss_000C_1v71 the settling error is at most
-0.0016 / 0.0053 % and the least saturation margin is 77.8 / 81.7 mV. 30 seeds
+0.0024 / 0.0063 % and the least saturation margin is 77.5 / 80.8 mV. 30 seeds
 of the extracted core at ss_085C_1v71 and at ff_000C_1v89, outside the locked
-mismatch corner, keep every seed saturated (doc/records.rst sections 7 and
-8): the least margin is 57.2 mV at ss_085C_1v71 (an NMOS cascode at the low
-output) and 76.5 mV at ff_000C_1v89 (the NMOS tail), and the settling error
-is at most 0.0070 % and 0.0039 %. The controller's self-checking testbench
+mismatch corner, keep every seed saturated (doc/records.rst sections 15 and
+16): the least margin is 55.6 mV at ss_085C_1v71 (an NMOS cascode at the low
+output) and 74.7 mV at ff_000C_1v89 (the NMOS tail), and the settling error
+is at most 0.0081 % and 0.0038 %. The controller's self-checking testbench
 finds no mismatch and no unknown output.
 
-At the four corners the least saturation margin is 83.6 to 96.4 mV on the
-schematic and 84.5 to 98.2 mV on the extracted core (settle). The device that
-sets it is the NMOS tail at tt_025C_1v80 and ff_000C_1v89 and the NMOS input
-pair at ss_085C_1v71 and ss_000C_1v71, each 40 ns into a phi2, on both
-netlists.
+At the five corners the least saturation margin is 82.1 to 94.7 mV on the
+schematic and 83.2 to 96.7 mV on the extracted core (settle). On the
+extracted core the device that sets it is the NMOS tail at tt_025C_1v80 and
+ff_000C_1v89, the NMOS cascode at ss_085C_1v71 and ss_085C_1v71_rclow, and
+the NMOS input pair at ss_000C_1v71, each 40 ns into a phi2.
 
-The output common mode 40 ns into phi2 is -3.7 to +2.2 mV from vocm on the
-schematic and -2.0 to +4.6 mV on the extracted core, at the four corners and
+The output common mode 40 ns into phi2 is -3.9 to +2.9 mV from vocm on the
+schematic and -2.3 to +5.3 mV on the extracted core, at the five corners and
 the three input CMs (settle's log). The held benches' operating points are
--0.7 to +0.8 / +1.1 to +2.7 mV from vocm, and the mean current into the vocm
-pin is -0.16 to +0.08 / -0.25 to +0.03 uA at the four corners (idd). The
-summing nodes carry 342 to 353 / 381 to 392 fF of parasitic capacitance (cp)
-against the 350 fF aimed at. This stands in signoff/pending, and it raises
-the rms kT/C noise by about 1 %.
+-0.4 to +1.0 / +1.4 to +2.9 mV from vocm, and the mean current into the vocm
+pin is -0.16 to +0.15 / -0.15 to +0.10 uA at the five corners (idd). The summing nodes carry
+333.1 to 352.5 / 370.6 to 391.2 fF of parasitic capacitance (cp) against the
+350 fF aimed at. This stands in signoff/pending, and against the 1.3 to
+1.7 pF of cells a side it raises the rms sampling noise by 11 to 14 %.
 
 While the output slews, the joined hold units couple the summing nodes'
 common mode to the output's, which could take headroom from the tails inside
 the first 40 ns of phi2, where no margin is judged. settle logs each device's
-least margin there, role by role: the tails keep at least 89.6 mV on the extracted core at
-the four corners and 80.7 mV in 30 seeds at ss_000C_1v71. The schematic's
-outputs carry none of the extracted core's 119 fF of output wiring; on it the
-NMOS cascode of the falling side reaches -20.3 mV at tt_025C_1v80, -40.8 mV
-at ff_000C_1v89 and 0.0 mV at ss_000C_1v71 about 9 ns into phi2, while on the
-extracted core it keeps at least 87 mV.
+least margin there, role by role. The tails keep at least 87.4 mV on the
+extracted core at the five corners and 80.7 mV in 30 seeds at ss_000C_1v71.
+The NMOS cascode of the falling side comes closest, about 9 ns into phi2: on
+the extracted core it keeps 23.4 mV at ff_000C_1v89 and 51.8 to 87.3 mV at
+the other corners, and on the schematic, whose outputs carry none of the
+extracted core's 119 fF of output wiring, it reaches -45.4 mV at tt_025C_1v80, -39.0 mV at
+ss_000C_1v71, -34.7 mV at ff_000C_1v89, -5.2 mV at ss_085C_1v71 and +46.8 mV
+at ss_085C_1v71_rclow.
 
 With mismatch, the servo's own offset moves the phase-2 output CM. In 30
-seeds of the extracted core it spans -9.1 to +12.5 mV at ss_000C_1v71, -11.8
-to +14.9 mV at ss_085C_1v71 and -12.8 to +18.3 mV at ff_000C_1v89, beyond
-the +-10 mV held at the corners in 2, 6 and 8 seeds. This stands in
-signoff/pending; the margins above are from the same runs.
+seeds of the extracted core it spans -9.4 to +12.6 mV at ss_000C_1v71, -11.8
+to +15.4 mV at ss_085C_1v71 and -13.0 to +18.8 mV at ff_000C_1v89, beyond
+the +-10 mV held at the corners in 3, 7 and 10 seeds. This stands in
+signoff/pending. The margins above are from the same runs.
 
 The step response and the loop gain at tt_025C_1v80 are plotted in
 doc/plots/settle.png and doc/plots/loop.png (``make plots`` after a sign-off
@@ -421,25 +420,30 @@ switch closed.
      - Gain shift (%)
      - Offset shift (mV)
    * - tt_025C_1v80
-     - 3.9886
-     - 4.1951
+     - 3.9907
+     - 4.1974
      - +5.18
-     - +0.0008
-   * - ss_085C_1v71
-     - 3.9872
-     - 4.1682
-     - +4.54
      - +0.0018
+   * - ss_085C_1v71
+     - 3.9897
+     - 4.1710
+     - +4.54
+     - +0.0041
    * - ff_000C_1v89
-     - 3.9883
-     - 4.2333
-     - +6.14
-     - -0.0013
+     - 3.9906
+     - 4.2359
+     - +6.15
+     - -0.0009
    * - ss_000C_1v71
-     - 3.9898
-     - 4.1367
+     - 3.9916
+     - 4.1386
      - +3.68
-     - +0.0029
+     - +0.0042
+   * - ss_085C_1v71_rclow
+     - 3.9879
+     - 4.2166
+     - +5.74
+     - +0.0044
 
 The injected charge depends on the level that each side passes, so it acts as
 a gain of 3.7 to 6.1 % and leaves the offset alone, because both sides kick
@@ -477,11 +481,19 @@ at AC ground at the same bias (doc/records.rst).
      - 3.866
      - 3.181
      - 21.5
+   * - ss_085C_1v71_rclow
+     - 3.224
+     - 2.688
+     - 20.0
 
 The increase is k gm10 / gm1 with k of 0.66 to 0.75, as on the first
 schematic, where the same comparison gave 3.66 against 3.03 mS at
 tt_025C_1v80. Without it, the settling time constant at gain 4 would be
-about a fifth longer.
+about a fifth longer. The ratio is 1.20 to 1.22 at the five corners against
+the 1.35 aimed at. A version with alpha 0.525, the pair at L 0.35 and Cc of
+0.8 pF reached 1.34 to 1.36 drawn and extracted, but the model could no
+longer follow its faster step, so it was not kept (doc/failures.rst 1.43,
+signoff/pending).
 
 5. Blocks
 =========

@@ -34,7 +34,7 @@ schematic / extracted where both matter.
        from a PMOS replica, input CM limited to vocm +- 50 mV.
      - settle at input CM 0.85, 0.9 and 0.95 V with sat_margin_mv at every
        corner; mc_saturation, 30 seeds at ss_000C_1v71.
-     - met: least saturation margin 83.6 to 96.4 / 84.5 to 98.2 mV at the four corners, 77.8 / 81.7 mV in 30 seeds at ss_000C_1v71
+     - met: least saturation margin 82.1 to 94.7 / 83.2 to 96.7 mV at the five corners, 77.5 / 80.8 mV in 30 seeds at ss_000C_1v71
    * - DR-2
      - Gain 1 with a regular-Vt converter switch: the switch hides the 1 pF
        load and the loop keeps 27 to 55 deg.
@@ -44,7 +44,7 @@ schematic / extracted where both matter.
      - pm_diff at every corner; the recorded sweep of the switch resistance
        (doc/records.rst sections 2 and 3); the model carries the switch's R,
        83 to 369 Ohm read at each corner.
-     - met: at least 74.8 / 74.3 deg; at least 67.4 deg for a switch of 0 to 1 kOhm at ss_000C_1v71 (extracted)
+     - met: at least 73.3 / 72.7 deg; at least 65.3 deg for a switch of 0 to 1 kOhm at ss_000C_1v71 (extracted)
    * - DR-3
      - ss_085C_1v71: short channels needed for Gm leave about 53 dB of DC
        gain.
@@ -53,7 +53,7 @@ schematic / extracted where both matter.
        longer, from a gm/Id and gm/gds sweep.
      - dcgain at every corner; ``make gmid`` and its plot
        doc/plots/gmid.png.
-     - met: at least 69.7 / 68.6 dB
+     - met: at least 69.6 / 68.3 dB
    * - DR-4
      - Any corner: floating switched-capacitor nodes in .op, .ac and .dc, a
        pinned CMFB control node rails the outputs, a plain DC sweep drops
@@ -73,7 +73,7 @@ schematic / extracted where both matter.
        load current.
      - pm_cmfb in phi2 at every corner; the recorded phi1 CM-kick transient
        at ff_000C_1v89 (doc/records.rst section 4).
-     - met: at least 93.8 / 98.6 deg; kick of 17.7 mV settled in 5 ns with 5.3 % overshoot (extracted)
+     - met: at least 94.9 / 100.0 deg; kick of 17.7 mV settled in 5 ns with 5.3 % overshoot (extracted)
    * - DR-6
      - ss_000C_1v71, -FS to +FS at gain 4: slewing with (1 - alpha) and
        (1 + alpha) I_N dips the output CM by 0.16 V.
@@ -82,7 +82,7 @@ schematic / extracted where both matter.
        recovery.
      - settle at ss_000C_1v71 with vout_min_v; func with a 1.25 FS sample at
        gain 1 and the sample after it.
-     - met: lowest output 0.658 / 0.699 V; func at most 0.135 / 0.180 % FS
+     - met: lowest output 0.655 / 0.698 V; func at most 0.127 / 0.170 % FS
    * - DR-7
      - Extracted core: device names change, and a margin over a whole run is
        negative on a sound design.
@@ -122,8 +122,9 @@ schematic / extracted where both matter.
      - Noise budget of 99 uV (kT/C), 60 uV (OTA) and 45 uV (Cc restore).
      - model noise_in_uv with the Cc restore term (2 kT k / Cc) (gm10 /
        Gm)^2 ((Cs + Cp) / Cs)^2, at every corner.
-     - met: the Cc restore term is 32.9 to 38.7 uV and the total 125.3 to
-       140.7 uV on the extracted core (datasheet section 4.1)
+     - met: the Cc restore term is 30.1 to 39.5 uV and the total 108.0 to
+       136.1 uV on the extracted core at the five corners (datasheet section
+       4.1)
    * - DR-12
      - A settling error read only at 40 ns is zero for a ringing response
        that crosses its final value there.
@@ -143,8 +144,8 @@ schematic / extracted where both matter.
        1.27, 1.28).
      - settle's sat_margin_mv at every corner with the device, its role and
        the instant in its log; mc_saturation; 30 seeds at ss_085C_1v71 and
-       ff_000C_1v89 recorded (doc/records.rst sections 7 and 8).
-     - met: at least 83.6 / 84.5 mV at every corner; in 30 seeds 77.8 / 81.7 mV at ss_000C_1v71, 57.2 mV (NMOS cascode) at ss_085C_1v71 and 76.5 mV (NMOS tail) at ff_000C_1v89, extracted, every seed saturated; a_swing_db at least 65.8 / 65.0 dB
+       ff_000C_1v89 recorded (doc/records.rst sections 15 and 16).
+     - met: at least 82.1 / 83.2 mV at every corner; in 30 seeds 77.5 / 80.8 mV at ss_000C_1v71, 55.6 mV (NMOS cascode) at ss_085C_1v71 and 74.7 mV (NMOS tail) at ff_000C_1v89, extracted, every seed saturated; a_swing_db at least 65.6 / 64.8 dB
    * - R-2
      - Every corner, 40 ns into phi2: the output CM is 0.853 to 0.871 V at
        ss_000C_1v71 and 0.920 to 0.942 V at ff_000C_1v89 and follows the
@@ -158,7 +159,7 @@ schematic / extracted where both matter.
      - vocm_err_mv in dcgain, pm_diff and pm_cmfb and ivocm_ua in idd, at
        every corner in doc/records.rst; settle's output CM at each input CM
        in its log.
-     - met: output CM -3.7 to +2.2 / -2.0 to +4.6 mV from vocm at every corner and input CM; held operating points -0.7 to +0.8 / +1.1 to +2.7 mV; vocm pin -0.16 to +0.08 / -0.25 to +0.03 uA
+     - met: output CM -3.9 to +2.9 / -2.3 to +5.3 mV from vocm at every corner and input CM; held operating points -0.4 to +1.0 / +1.4 to +2.9 mV; vocm pin -0.16 to +0.15 / -0.15 to +0.10 uA
    * - R-3
      - The converter's gate injects about 9 mV on 0.3 V as it opens, so a
        read after it opens shows a gain about 5 % high.
@@ -166,9 +167,9 @@ schematic / extracted where both matter.
      - Keep the read instant as phi2 begins to fall; state in the datasheet
        what the converter's own sampling must cancel.
      - gain_open, the gain bench read 2 ns after phi2 falls, recorded at
-       the four corners (doc/records.rst); datasheet section 4.3.
+       the five corners (doc/records.rst); datasheet section 4.3.
      - closed: the gain reads 3.7 to 6.1 % high with the switch open and the
-       offset moves by less than 3 uV; the datasheet states what the
+       offset moves by less than 5 uV; the datasheet states what the
        converter's sampling must cancel
    * - R-4
      - dcgain, pm_cmfb and pm_diff set the floating nodes' DC through a
@@ -196,12 +197,12 @@ schematic / extracted where both matter.
      - minor
      - The model uses kT (Cs + Cp) / Cs^2; the extracted Cp is printed and
        held at 0.35 pF or less.
-     - cp on both netlists at the four corners (doc/records.rst section
+     - cp on both netlists at the five corners (doc/records.rst section
        1.10); model noise_in_uv at every corner with the Cp that it reads
        itself.
      - closed for noise: noise_in_g4 is met at every corner with the
-       extracted Cp (at most 140.7 uV, 127.1 to 141.2 uV on the schematic);
-       the 0.35 pF aim is not met (381.5 to 392.1 fF extracted) and stays in
+       extracted Cp (at most 136.1 uV, 110.9 to 138.7 uV on the schematic);
+       the 0.35 pF aim is not met (370.6 to 391.2 fF extracted) and stays in
        signoff/pending (summing_node_cp)
    * - R-7
      - model_agree compares the model's and the transistors' error from 40 ns
@@ -215,7 +216,8 @@ schematic / extracted where both matter.
        (doc/failures.rst 1.40); the transistors' slow tail is traced to the
        common mode and bias recovering from the slew (datasheet 4.2).
      - model at every corner, agree_01pct gated in signoff/hinro.toml.
-     - AGREE_STATUS
+     - met: agree_01pct at most 0.0103 % on the extracted core and 0.0130 % on
+       the schematic at the five corners, 0.0071 % at the crossings (datasheet 4.2)
    * - R-8
      - The datasheet said that the units that do not flip go to vocm in
        phi2; the netlist joins each to its twin on the other side.
@@ -242,7 +244,8 @@ schematic / extracted where both matter.
        both.
      - model at every corner (noise_converter_uv, noise_with_converter_uv);
        pytest test_converter_sampling_noise_is_its_own.
-     - CONVERTER_STATUS
+     - closed: the converter's term is 20.5 to 26.5 uV, and with it the total
+       is at most 138.6 uV (extracted)
    * - R-11
      - The CMFB servo's recovery was recorded at two corners and never after
        a change of gain code.
@@ -250,16 +253,21 @@ schematic / extracted where both matter.
      - servo_kick at the five corners; servo_gain changes the code 4 to 1
        and back in a clocked run and follows vcmb and the output CM.
      - servo_kick and servo_gain at the five corners (doc/records.rst).
-     - SERVO_STATUS
+     - recorded: servo_kick undershoot at most 2.5 % (ss_000C_1v71) and
+       recovery in 14.7 to 22.0 ns; after a code change vcmb moves by at most
+       6 uV and the output CM is within 0.1 mV of its final level one period
+       later at every corner (extracted)
    * - R-12
      - ss_085C_1v71_rclow: the MIM cells are 0.87 pF a side and the noise
        estimate read 161.7 uV against 150 uV.
      - blocker
      - The sign-off takes ss_085C_1v71_rclow as a fifth corner. The cells
        grew from 7.755 to 9.5 um, 1.5 pF a side (doc/failures.rst 1.38).
-       GM_FIX
+       Three recorded attempts at more Gm per microamp were not kept
+       (doc/failures.rst 1.43).
      - every row at five corners; model noise terms at each.
-     - NOISE_STATUS
+     - met: noise_in_g4 108.0 to 136.1 uV extracted and 110.9 to 138.7 uV on the
+       schematic at the five corners; 102.9 to 134.0 uV at the crossings
    * - R-13
      - dcgain gave no value at ss_085C_1v71_rclow: its ramp stopped 10 ps in
        with "Timestep too small".
@@ -297,10 +305,10 @@ done with each:
      - The ties reach vocm through XRTIE, 2.3 kOhm of res_high_po, so the
        offset moves the CM by about the same at every corner.
      - 30 seeds of settle at ff_000C_1v89, output CM in the log
-       (doc/records.rst section 8).
-     - recorded, not met in mismatch: the output CM reaches -12.8 to
-       +18.3 mV at ff_000C_1v89, beyond +-10 mV in 8 of 30 seeds (6 at
-       ss_085C_1v71, 2 at ss_000C_1v71); in signoff/pending
+       (doc/records.rst section 16).
+     - recorded, not met in mismatch: the output CM reaches -13.0 to
+       +18.8 mV at ff_000C_1v89, beyond +-10 mV in 10 of 30 seeds (7 at
+       ss_085C_1v71, 3 at ss_000C_1v71); in signoff/pending
        (servo_offset_cm)
    * - A-2
      - From an arbitrary start the servo takes several periods to converge,
@@ -309,7 +317,7 @@ done with each:
      - settle starts from a settled sampling phase (phi1 high from time
        zero); startup judges the power-up from zero (doc/failures.rst 1.28).
      - startup at every corner; mc_saturation.
-     - met: startup at most 0.00029 / 0.00045 % FS; mc_saturation as DR-1
+     - met: startup at most 0.00042 / 0.00055 % FS; mc_saturation as DR-1
    * - A-3
      - The held benches give vcmb and the joined hold nodes no DC path of
        their own.
@@ -328,8 +336,8 @@ done with each:
        judged phi2 ("slewing margin"); no row reads it, as both pairs are
        steered there (DR-7).
      - settle at every corner and in the mismatch runs.
-     - met: the tails keep at least 89.6 mV (extracted) at the four corners
-       while slewing, and 76.0 / 80.7 mV in 30 seeds at ss_000C_1v71
+     - met: the tails keep at least 84.0 / 87.4 mV at the five corners
+       while slewing, and 76.2 / 80.7 mV in 30 seeds at ss_000C_1v71
    * - A-5
      - A shared-OTA version has no tie phase in which the servo can compare.
      - minor

@@ -40,47 +40,55 @@ their transistors. spice/hinro_pga.spice wires the leaves together.
 ## Results
 
 Every figure below is from doc/records.rst section 1, where `make records`
-ran each bench of the sign-off at its rows' corners, once with the core's
-schematic and once with the core as drawn and extracted, which is what
-`signoff run signoff/hinro.toml` judges. The worst corner of the extracted
+(tools/records.py) ran each bench of the sign-off at its rows' five corners,
+once with the core's schematic and once with the core as drawn and
+extracted, which is what `signoff run signoff/hinro.toml` judges. The worst corner of the extracted
 core is named; the mismatch rows are the worst of 30 seeds at ss_000C_1v71.
 Noise and SFDR are estimates of the model (doc/datasheet.rst section 9),
 which takes its parameters from block simulations on the same netlists.
 
 | row | limit | extracted core, worst | where | schematic core, worst |
 |---|---|---|---|---|
-| settle_g4, settling error at 40 to 47 ns | at most 0.1 % | 0.0037 % | ss_085C_1v71 | 0.0014 % |
-| gain_err_g4, gain error at gain 4 | at most 1 % | 0.32 % | ss_085C_1v71 | 0.25 % |
-| dc_gain, open-loop DC gain | at least 60 dB | 68.6 dB | ss_085C_1v71 | 69.7 dB |
-| dc_gain_core (signoff/hinro_core.toml) | at least 60 dB | 68.6 dB | ss_085C_1v71 | |
-| pm_diff_g1, differential loop at gain 1 | at least 60 deg | 74.3 deg | ff_000C_1v89 | 74.8 deg |
-| pm_cmfb, CMFB loop | at least 45 deg | 98.6 deg | ss_085C_1v71 | 93.8 deg |
-| mc_settle, 30 seeds at ss_000C_1v71 | at most 0.1 % | 0.0053 % | seed 11 | 0.0016 % |
-| mc_saturation, 30 seeds at ss_000C_1v71 | at least 0 mV | 81.7 mV | seed 18 | 77.8 mV |
-| noise_in_g4, model estimate | at most 150 uV | 140.7 uV | ff_000C_1v89 | 141.2 uV |
-| model_agree, settling error from 40 ns | at most 0.02 % | 0.0012 % | ff_000C_1v89 | 0.00027 % |
-| sfdr_model (stretch), model | at least 66 dB | 83.4 dB | ss_085C_1v71 | 83.6 dB |
+| settle_g4, settling error at 40 to 47 ns | at most 0.1 % | 0.0043 % | ss_085C_1v71_rclow | 0.00188 % |
+| gain_err_g4, gain error at gain 4 | at most 1 % | 0.302 % | ss_085C_1v71_rclow | 0.237 % |
+| dc_gain, open-loop DC gain | at least 60 dB | 68.3 dB | ss_085C_1v71_rclow | 69.6 dB |
+| dc_gain_core (signoff/hinro_core.toml) | at least 60 dB | 68.3 dB | ss_085C_1v71_rclow | |
+| pm_diff_g1, differential loop at gain 1 | at least 60 deg | 72.7 deg | ff_000C_1v89 | 73.3 deg |
+| pm_cmfb, CMFB loop | at least 45 deg | 100 deg | ss_085C_1v71 | 94.9 deg |
+| mc_settle, 30 seeds at ss_000C_1v71 | at most 0.1 % | 0.00625 % | seed 11 | 0.00235 % |
+| mc_saturation, 30 seeds at ss_000C_1v71 | at least 0 mV | 80.8 mV | seed 18 | 77.5 mV |
+| noise_in_g4, model estimate | at most 150 uV | 136.1 uV | ss_085C_1v71_rclow | 138.7 uV |
+| model_agree, settling error from 40 ns | at most 0.02 % | 0.00122 % | ss_085C_1v71_rclow | 0.000414 % |
+| agree_01pct (project row), model at the 0.1 % instant | at most 0.02 % | 0.0103 % | ss_085C_1v71_rclow | 0.013 % |
+| sfdr_model (stretch), model | at least 66 dB | 83.6 dB | ss_085C_1v71_rclow | 83.8 dB |
 | idd_tt, supply current | at most 1.1 mA | 0.534 mA | tt_025C_1v80 | 0.530 mA |
-| function_tt | at most 1.5 % FS | 0.16 % | tt_025C_1v80 | 0.11 % |
-| function, every corner | at most 1.5 % FS | 0.18 % | ss_085C_1v71 | 0.13 % |
-| startup, 10th sample | at most 0.1 % FS | 0.00045 % | ss_000C_1v71 | 0.00029 % |
+| function_tt | at most 1.5 % FS | 0.132 % | tt_025C_1v80 | 0.0922 % |
+| function, every corner | at most 1.5 % FS | 0.17 % | ss_085C_1v71_rclow | 0.127 % |
+| startup, 10th sample | at most 0.1 % FS | 0.000551 % | ss_000C_1v71 | 0.000417 % |
 | logic_bench, mismatches | 0 | 0 | Icarus | RTL |
 | logic_reset, unknown outputs | 0 | 0 | Icarus | RTL |
 | logic_setup, setup slack | at least 0 ns | 8.765 ns | slow | routed |
 | logic_hold, hold slack | at least 0 ns | 0.202 ns | fast | routed |
 | logic_route, routing violations | 0 | 0 | | routed |
 
+agree_01pct is a row of the project, not of the lock: the model's error at
+the instant the transistors reach 0.1 %, held to the specification's 0.02 %.
 The logic rows come from the Icarus testbench and the controller's OpenROAD
 flow (`signoff sim signoff/hinro.toml flow`), which CI runs, and
 dc_gain_core is the dcgain bench on the extracted core alone, as
-signoff/hinro_core.toml runs it. Every locked row is met at every corner. The
-core's DRC, LVS and extraction are clean, and its area is 15 450 um2
-(doc/datasheet.rst section 7). signoff/pending lists two design targets that
-are not met: the summing nodes' 381 to 392 fF of parasitic capacitance
-against 350 fF, and the phase-2 output CM beyond +-10 mV in some mismatch
-seeds. The datasheet gives the noise terms, the model's agreement at the 1 %
-and 0.1 % instants, the gain read after the converter's switch opens and the
-Gm that the recycling pair adds (sections 4.1 to 4.4).
+signoff/hinro_core.toml runs it. Every locked row is met at the five corners,
+the fifth (ss_085C_1v71_rclow) pairing 85 C with the kit's low MIM corner,
+where the sampling noise is largest. The core's DRC, LVS and extraction are
+clean, and its area is 15 450 um2 (doc/datasheet.rst section 7). The sampling
+network and the clock generator are not drawn yet, so their configurations
+stand open. signoff/pending also lists the design targets that are not met:
+the summing nodes' 371 to 391 fF of parasitic capacitance against 350 fF,
+the phase-2 output CM beyond +-10 mV in some mismatch seeds, Gm with the
+PMOS pair 1.20 to 1.22 times Gm without it against 1.35, and the 0.1 %
+instant at gain 4 of 23.9 ns at ss_085C_1v71 against 20 ns. The datasheet
+gives the noise terms and the converter's own kT/C, the model's agreement at
+the 1 % and 0.1 % instants, the gain read after the converter's switch opens
+and the Gm that the recycling pair adds (sections 4.1 to 4.4).
 
 ## Tools
 
