@@ -156,7 +156,8 @@ class Runner:
 
     def __init__(self, cores, out, reuse=False):
         self.cores, self.out, self.reuse = cores, Path(out), reuse
-        (ROOT / self.out).mkdir(parents=True, exist_ok=True)
+        self.folder = ROOT / self.out
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.free = cores
         self.queue = []
         self.done = {}
@@ -167,9 +168,9 @@ class Runner:
         """Queue `signoff sim ARGUMENTS -j CORES --out FOLDER` under key."""
         cores = min(cores, self.cores)
         command = ["signoff", "sim"] + arguments + ["-j", str(cores), "--out", str(self.out / key)]
-        if self.reuse and (ROOT / self.out / f"{key}.json").exists():
-            run = json.loads((ROOT / self.out / f"{key}.json").read_text())
-            self.done[key] = (run["command"], (ROOT / self.out / f"{key}.log").read_text(), run["seconds"], run["cores"])
+        if self.reuse and (self.folder / f"{key}.json").exists():
+            run = json.loads((self.folder / f"{key}.json").read_text())
+            self.done[key] = (run["command"], (self.folder / f"{key}.log").read_text(), run["seconds"], run["cores"])
             return
         self.queue.append(key)
         thread = threading.Thread(target=self._run, args=(key, command, cores))
@@ -189,8 +190,8 @@ class Runner:
         except subprocess.TimeoutExpired:
             output = f"records.py: the command had not finished after {TIMEOUT} s"
         seconds = time.monotonic() - start
-        (ROOT / self.out / f"{key}.log").write_text(output)
-        (ROOT / self.out / f"{key}.json").write_text(json.dumps({"command": " ".join(command), "seconds": seconds,
+        (self.folder / f"{key}.log").write_text(output)
+        (self.folder / f"{key}.json").write_text(json.dumps({"command": " ".join(command), "seconds": seconds,
                                                           "cores": cores}))
         with self.turn:
             self.free += cores
