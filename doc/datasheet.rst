@@ -695,6 +695,13 @@ The output is read while the converter switch is still closed, because the
 charge that switch injects as it opens belongs to the converter's own
 sampling (section 4.3).
 
+CI runs the four configurations side by side (``make check``). On a clean
+clone with 8 cores, ``bash .ci/run`` spent 2245 s in ``make check``:
+signoff/hinro.toml took 1747 s for its rows and 496 s for its faults,
+signoff/hinro_core.toml 384 s, signoff/hinro_clkgen.toml 326 s and
+signoff/hinro_samp.toml 189 s, the last three beside the first. This is over
+the 35 minutes aimed at and stands in signoff/pending.
+
 Four planted faults are run by the sign-off, each on a copy of the tree. The
 table below lists them with the check that catches each.
 
