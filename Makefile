@@ -5,9 +5,10 @@
 PYTHON ?= python3
 BUILD  := build
 RECORDS_OUT ?= $(BUILD)/records
+DRAWN   := hinro_core hinro_samp hinro_clkgen
 BENCHES := logic func gain settle dcgain pm_diff pm_cmfb idd startup model
 
-.PHONY: all rtl layout layout-plot logic flow gmid records plots test check bench signoff clean
+.PHONY: all rtl layout $(foreach cell,$(DRAWN),layout-$(cell)) layout-plot logic flow gmid records plots test check bench signoff clean
 
 all: rtl layout
 
@@ -28,27 +29,32 @@ logic:
 flow:
 	flow/run.sh
 
-# ---- Core layout ------------------------------------------------------------
+# ---- Layout -----------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
 LAYOUT   := $(BUILD)/layout
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT)/hinro_core.gds
+layout: $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell)/$(cell).gds)
 
-# Magic writes every generated device cell beside the top cell, so it runs in
-# the output folder; a script that stops early leaves no GDS.
-$(LAYOUT)/hinro_core.gds: layout/hinro_core.tcl
-	rm -rf $(LAYOUT)
-	mkdir -p $(LAYOUT)
-	cd $(LAYOUT) && magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/hinro_core.tcl </dev/null
-	test -s $(LAYOUT)/hinro_core.mag && test -s $@
+# Magic writes every generated device cell beside the top cell, so each cell
+# is drawn in a folder of its own; a script that stops early leaves no GDS.
+define draw
+layout-$(1): $(LAYOUT)/$(1)/$(1).gds
 
-layout-plot: doc/plots/hinro_core_layout.png
+$(LAYOUT)/$(1)/$(1).gds: layout/$(1).tcl
+	rm -rf $(LAYOUT)/$(1)
+	mkdir -p $(LAYOUT)/$(1)
+	cd $(LAYOUT)/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(1).tcl </dev/null
+	test -s $(LAYOUT)/$(1)/$(1).mag && test -s $$@
 
-doc/plots/hinro_core_layout.png: $(LAYOUT)/hinro_core.gds tools/layout_plot.py
-	klayout -zz -rd gds=$< -rd png=$@ -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+doc/plots/$(1)_layout.png: $(LAYOUT)/$(1)/$(1).gds tools/layout_plot.py
+	klayout -zz -rd gds=$$< -rd png=$$@ -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
 	  -r tools/layout_plot.py
+endef
+$(foreach cell,$(DRAWN),$(eval $(call draw,$(cell))))
+
+layout-plot: $(foreach cell,$(DRAWN),doc/plots/$(cell)_layout.png)
 
 # ---- Device sweep -----------------------------------------------------------
 
