@@ -46,6 +46,7 @@ xsamp vdd vss inp_r inn_r sump sumn outp outn vsum p1 p1b p1d p1db p2 p2b
 +     fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1 hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
 +     hinro_samp
 xcore vdd vss ibias vocm_r vsum breakn breakp outp outn p1 p1b p2 p2b hinro_core
+.include ../spice/hinro_wires.inc
 
 * ---- injection at the core's inputs ----
 * The series sources carry a flat PWL so that a deck can turn it into a ramp.

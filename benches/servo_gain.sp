@@ -40,6 +40,7 @@ xsamp vdd vss inp_r inn_r sump sumn outp outn vsum p1 p1b p1d p1db p2 p2b
 +     fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1 hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
 +     hinro_samp
 xcore vdd vss ibias vocm_r vsum sumn sump outp outn p1 p1b p2 p2b hinro_core
+.include ../spice/hinro_wires.inc
 .include converter_load.inc
 
 .tran 0.1n 3800n

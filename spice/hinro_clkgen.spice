@@ -5,7 +5,10 @@
 * Each complementary pair is driven through matched paths from one node: the
 * true line through an always-on transmission gate and an inverter, the
 * complement through two inverters, so both lines cross near mid-rail.
-* Final inverters are sized to their load for edges under 0.5 ns.
+* Final inverters are sized to their load for edges under 0.5 ns. The cell
+* is drawn, so its own wiring comes from the extraction. The lines to the
+* core and the sampling network belong to the level above, and this deck
+* carries no wire estimates.
 
 .subckt hinro_clkgen vdd vss phi1 phi2 f4 f3 f2 f1 ck p1 p1b p1d p1db p2 p2b
 + fl4 fl3 fl2 fl1 flb4 flb3 flb2 flb1 hd4 hd3 hd2 hd1 hdb4 hdb3 hdb2 hdb1
@@ -195,33 +198,5 @@ XHD1_MN  hd1_mid   hd1_nand vss       vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 a
 XHD1_MP  hd1_mid   hd1_nand vdd       vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XHD1_BN  hdb1      hd1_mid  vss       vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XHD1_BP  hdb1      hd1_mid  vdd       vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-
-* ============================================================================
-* Wire estimates
-* ============================================================================
-
-Cw_ck   ck   vss 10f   $ wire estimate, to the gain logic
-Cw_p1   p1   vss 20f   $ wire estimate, to the core and the reset gates
-Cw_p1b  p1b  vss 20f   $ wire estimate, to the core and the reset gates
-Cw_p1d  p1d  vss 20f   $ wire estimate, along ten tracking gates
-Cw_p1db p1db vss 20f   $ wire estimate, along ten tracking gates
-Cw_p2   p2   vss 20f   $ wire estimate, to the core and u0a
-Cw_p2b  p2b  vss 20f   $ wire estimate, to the core and u0a
-Cw_fl4  fl4  vss 10f   $ wire estimate
-Cw_fl3  fl3  vss 10f   $ wire estimate
-Cw_fl2  fl2  vss 10f   $ wire estimate
-Cw_fl1  fl1  vss 10f   $ wire estimate
-Cw_flb4 flb4 vss 10f   $ wire estimate
-Cw_flb3 flb3 vss 10f   $ wire estimate
-Cw_flb2 flb2 vss 10f   $ wire estimate
-Cw_flb1 flb1 vss 10f   $ wire estimate
-Cw_hd4  hd4  vss 10f   $ wire estimate
-Cw_hd3  hd3  vss 10f   $ wire estimate
-Cw_hd2  hd2  vss 10f   $ wire estimate
-Cw_hd1  hd1  vss 10f   $ wire estimate
-Cw_hdb4 hdb4 vss 10f   $ wire estimate
-Cw_hdb3 hdb3 vss 10f   $ wire estimate
-Cw_hdb2 hdb2 vss 10f   $ wire estimate
-Cw_hdb1 hdb1 vss 10f   $ wire estimate
 
 .ends hinro_clkgen

@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * hinro_pga.spice - switched-capacitor PGA top level
 * ----------------------------------------------------------------------------
-* The summing-node and output wire estimates sit in hinro_samp, beside the
-* capacitors they connect. The leaf cells come from their own files, which a
-* deck includes or the sign-off supplies.
+* The leaf cells come from their own files, which a deck includes or the
+* sign-off supplies. The core, the sampling network and the clock generator
+* are drawn, so their own wiring comes from their extraction; the lines that
+* join them are estimated below until the macro is drawn.
 
 .subckt hinro_pga vdd vss inp inn outp outn vocm ibias phi1 phi2 g1 g0 rst_n
 
@@ -24,6 +25,9 @@ xsamp  vdd vss inp inn sump sumn outp outn vsum p1 p1b p1d p1db p2 p2b
 * sump feeds the core's inverting input for outp, so the flip-around loop is negative.
 xcore  vdd vss ibias vocm vsum sumn sump outp outn p1 p1b p2 p2b hinro_core
 
-* ---- wire estimates ----
+* ---- wire estimates between the leaves ----
+.include hinro_wires.inc
 Cwck    ck   vss 3f     $ wire estimate, 30 um
+Cwinp   inp  vss 8f     $ wire estimate, input pin to the tracking gates
+Cwinn   inn  vss 8f     $ wire estimate, input pin to the tracking gates
 .ends hinro_pga

@@ -129,29 +129,10 @@ XHOLD_3N  bottom_n3  hd3  bottom_p3  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15
 XHOLD_3P  bottom_n3  hdb3 bottom_p3  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * ============================================================================
-* Wire and bottom-plate estimates
+* Parasitics
 * ============================================================================
 
-* The MIM model has no bottom-plate parasitic. Each 185 fF cell is taken as
-* 5.3 fF of metal3 plate to substrate (area and fringe) plus 1.7 fF of strap.
-Cw_bottom_p0a bottom_p0a vss 7f    $ wire estimate, one cell
-Cw_bottom_p0b bottom_p0b vss 7f    $ wire estimate, one cell
-Cw_bottom_p1  bottom_p1  vss 14f   $ wire estimate, two cells
-Cw_bottom_p2  bottom_p2  vss 14f   $ wire estimate, two cells
-Cw_bottom_p3  bottom_p3  vss 14f   $ wire estimate, two cells
-Cw_bottom_n0a bottom_n0a vss 7f    $ wire estimate, one cell
-Cw_bottom_n0b bottom_n0b vss 7f    $ wire estimate, one cell
-Cw_bottom_n1  bottom_n1  vss 14f   $ wire estimate, two cells
-Cw_bottom_n2  bottom_n2  vss 14f   $ wire estimate, two cells
-Cw_bottom_n3  bottom_n3  vss 14f   $ wire estimate, two cells
-
-* ---- Signal nets
-Cw_sump       sump       vss 12f   $ wire estimate, metal4 strap to the OTA
-Cw_sumn       sumn       vss 12f   $ wire estimate, metal4 strap to the OTA
-Cw_outp       outp       vss 10f   $ wire estimate
-Cw_outn       outn       vss 10f   $ wire estimate
-Cw_vinp       vinp       vss 8f    $ wire estimate
-Cw_vinn       vinn       vss 8f    $ wire estimate
-Cw_vsum       vsum       vss 5f    $ wire estimate
+* The MIM model has no bottom-plate parasitic. The bottom-plate, summing-node
+* and wire capacitances come from the extraction of the drawn cell.
 
 .ends hinro_samp
