@@ -61,7 +61,7 @@ def held_loop(flat):
     for line in (ROOT / "benches" / "held_loop.inc").read_text().splitlines():
         words = line.split()
         if words[:1] == [".include"]:
-            if words[1].startswith("../spice/"):
+            if words[1].startswith("../spice/") and words[1].endswith(".spice"):
                 continue
             line = f".include {ROOT / 'benches' / words[1]}"
         lines.append(line)
@@ -383,7 +383,7 @@ def figures(log, names):
 # ============================================================================
 
 MIM = "sky130_fd_pr__cap_mim"
-SAMPLING_SIDES = (("sump", "outp"), ("sumn", "outn"))
+SAMPLING_SIDES = (("sump", "outp", "vinp"), ("sumn", "outn", "vinn"))
 
 # Gates of the switches that join a cell's bottom plate to the output at gain 4
 FLIP_GATES = {"p2", "p2b"} | {f"{prefix}{name[-1]}" for name, high in GAIN4_FLIPS.items() if high
@@ -450,19 +450,23 @@ def core_capacitors(netlist_text):
 def sampling_cells(netlist_text):
     """[[((w, l), flipped at gain 4)] for each side] of the sampling network's cells.
 
-    A cell is a MIM on the summing node; it flips when a switch gated by a
-    gain-4 flip phase joins its bottom plate to that side's output.
+    A cell is a MIM from the summing node to a bottom plate that a switch
+    joins to that side's input; any other MIM on the summing node is part of
+    its parasitic. A cell flips when a switch gated by a gain-4 flip phase
+    joins its bottom plate to that side's output.
     """
     elements = flat_elements(netlist_text, "hinro_samp")
     switches = [(set(nets[0:3:2]), nets[1]) for _, nets, model, _ in elements
                 if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model)]
     sides = []
-    for summing, output in SAMPLING_SIDES:
+    for summing, output, source in SAMPLING_SIDES:
         cells = []
         for nets, size in mims(elements):
             if summing not in nets:
                 continue
             bottom = nets[1] if nets[0] == summing else nets[0]
+            if not any(ends == {bottom, source} for ends, _ in switches):
+                continue
             flipped = any(ends == {bottom, output} and gate in FLIP_GATES for ends, gate in switches)
             cells.append((size, flipped))
         if not cells:

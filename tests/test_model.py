@@ -277,6 +277,15 @@ def test_a_larger_unit_is_read_from_the_netlist():
     assert sense == pytest.approx(by_area((11.05, 11.05))) and refresh == pytest.approx(by_area((4.85, 4.85)))
 
 
+def test_a_capacitor_on_the_summing_node_alone_is_no_cell():
+    # a dummy whose top plate joins sump while its bottom plate stays on vss
+    text = SAMPLING.read_text().replace(
+        ".ends hinro_samp", "XC_DUMMY sump vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5\n.ends hinro_samp")
+    sides = blocks.sampling_cells(text)
+    assert [len(side) for side in sides] == [8, 8]
+    assert [sum(flipped for _, flipped in side) for side in sides] == [2, 2]
+
+
 def test_a_smaller_cell_on_one_side_moves_that_side_only():
     # the N side's u0b cell typed with three quarters of its length
     text = SAMPLING.read_text()

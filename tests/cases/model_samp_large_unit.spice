@@ -4,7 +4,8 @@
 * Hand-typed for the model's capacitor lookup. Every cell is w=l=9.5, unit 0
 * is two halves that flip at gain 4 (0a on p2, 0b on fl4), units 1 to 3 are
 * two cells each. The cells sit one level down, in a unit subcircuit, and the
-* N side's units are wired to the summing node in another order.
+* N side's units are wired to the summing node in another order. Every
+* cell tracks its side's input on p1d.
 
 .subckt samp_cell top bottom
 XC top bottom sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
@@ -31,6 +32,11 @@ xfp0b outp b_p0b fl4 flb4 vdd vss samp_tg
 xfp1  outp b_p1  fl1 flb1 vdd vss samp_tg
 xfp2  outp b_p2  fl2 flb2 vdd vss samp_tg
 xfp3  outp b_p3  fl3 flb3 vdd vss samp_tg
+xtp0a vinp b_p0a p1d p1db vdd vss samp_tg
+xtp0b vinp b_p0b p1d p1db vdd vss samp_tg
+xtp1  vinp b_p1  p1d p1db vdd vss samp_tg
+xtp2  vinp b_p2  p1d p1db vdd vss samp_tg
+xtp3  vinp b_p3  p1d p1db vdd vss samp_tg
 xcn3b b_n3  sumn samp_cell
 xcn3a sumn  b_n3 samp_cell
 xcn2b sumn  b_n2 samp_cell
@@ -44,6 +50,11 @@ xfn0b b_n0b outn fl4 flb4 vdd vss samp_tg
 xfn1  outn  b_n1 fl1 flb1 vdd vss samp_tg
 xfn2  outn  b_n2 fl2 flb2 vdd vss samp_tg
 xfn3  outn  b_n3 fl3 flb3 vdd vss samp_tg
+xtn0a b_n0a vinn p1d p1db vdd vss samp_tg
+xtn0b b_n0b vinn p1d p1db vdd vss samp_tg
+xtn1  vinn  b_n1 p1d p1db vdd vss samp_tg
+xtn2  vinn  b_n2 p1d p1db vdd vss samp_tg
+xtn3  vinn  b_n3 p1d p1db vdd vss samp_tg
 * hold switches join twins, never an output
 xh0b  b_n0b b_p0b hd4 hdb4 vdd vss samp_tg
 xh1   b_n1  b_p1  hd1 hdb1 vdd vss samp_tg
