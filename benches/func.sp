@@ -33,6 +33,8 @@ rg1  g1s  g1_r   1k
 rg0  g0s  g0_r   1k
 rrst rsts rstn_r 1k
 
+* KLU gives the default solver's figures here in less time (not for .noise).
+.options klu
 * A 0.5 ns step moves err_pct by under 1e-4 % of full scale from a 0.2 ns step
 * at tt_025C_1v80 and ss_085C_1v71, and takes a third less time.
 .tran 0.5n 2101n

@@ -23,6 +23,8 @@ rg1  g1s  g1_r   1k
 rg0  g0s  g0_r   1k
 rrst rsts rstn_r 1k
 
+* KLU gives the default solver's figures here in less time (not for .noise).
+.options klu
 .tran 0.2n 801n
 .save v(phi1) v(phi2) v(ips) v(ins) v(cp) v(cn)
 

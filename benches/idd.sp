@@ -23,6 +23,8 @@ rg1  g1s  g1_r   1k
 rg0  g0s  g0_r   1k
 rrst rsts rstn_r 1k
 
+* KLU gives the default solver's figures here in less time (not for .noise).
+.options klu
 .tran 0.2n 1302n
 .save i(vsupply) i(vcm)
 .meas tran isupply avg i(vsupply) from=301n to=1301n

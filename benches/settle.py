@@ -139,6 +139,8 @@ def deck(periods, vdd, devices, t_end):
         "rg1    g1s   g1_r 1k",
         "rg0    g0s   g0_r 1k",
         "rrst   rsts  rstn_r 1k",
+        # KLU gave the default solver's figures in two thirds of the time.
+        ".options klu",
         f".tran 0.2n {t_end * 1e9:.1f}n",
         ".save v(phi1) v(phi2) v(cp) v(cn) v(outp) v(outn) " + " ".join(vectors),
         ".control",
