@@ -38,10 +38,21 @@ rrst rsts rstn_r 1k
 * A 0.5 ns step moves err_pct by under 1e-4 % of full scale from a 0.2 ns step
 * at tt_025C_1v80 and ss_085C_1v71, and takes a third less time.
 .tran 0.5n 2101n
-.save v(phi1) v(phi2) v(g1s) v(g0s) v(ips) v(ins) v(cp) v(cn)
+.save v(phi1) v(phi2) v(g1s) v(g0s) v(ips) v(ins) v(cp) v(cn) v(vsup) v(xpga.p1) v(xpga.p1d) v(xpga.p2)
 
+* ---- phase timing, in the fifth period ----
+* p1d must fall well after p1 (bottom-plate sampling) and before p2 rises.
 .control
 run
+meas tran supply find v(vsup) at=10n
+let half = supply / 2
+meas tran p1_fall when v(xpga.p1)=$&half fall=5
+meas tran p1d_fall when v(xpga.p1d)=$&half fall=5
+meas tran p2_rise when v(xpga.p2)=$&half rise=5
+let p1d_delay_ns = (p1d_fall - p1_fall) * 1e9
+let p2_gap_ns = (p2_rise - p1d_fall) * 1e9
+echo "p1d_delay_ns = $&p1d_delay_ns"
+echo "p2_gap_ns = $&p2_gap_ns"
 wrdata func.txt v(phi1) v(phi2) v(g1s) v(g0s) v(ips) v(ins) v(cp) v(cn)
 .endc
 .end
