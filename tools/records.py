@@ -22,7 +22,7 @@ LIMITS = ROOT / "signoff" / "hinro.limits.toml"
 TIMEOUT = 7200          # seconds for one command
 
 # Every transistor bench of the sign-off at its rows' corners, once on the
-# schematic core and once on the drawn and extracted core; cp, which no row
+# schematic leaves and once on the drawn and extracted leaves; cp, which no row
 # reads, and idd, whose row is at tt_025C_1v80 alone, at every sign-off
 # corner.
 CORNER_BENCHES = ["settle", "gain", "dcgain", "pm_diff", "pm_cmfb", "idd", "func", "startup", "cp", "model"]
@@ -320,19 +320,20 @@ def main(argv=None):
             "This file is written by tools/records.py (``make records``), which runs each",
             "bench below through the sign-off's simulation (``signoff sim``), several",
             f"commands at once on at most {args.cores} cores in all. Unless a run says",
-            "otherwise, the OTA core is simulated as drawn and extracted",
-            "(build/layout/hinro_core.mag, wiring capacitance) and the other cells from",
-            "their SPICE netlists. The runs take too long or are too narrow for CI, so",
+            "otherwise, the OTA core, the sampling network and the clock generator are",
+            "simulated as drawn and extracted (build/layout/CELL/CELL.mag, wiring",
+            "capacitance) and the controller from its netlist. The runs take too long",
+            "or are too narrow for CI, so",
             "their results are kept here. A run that failed is listed with its message.",
             "The sign-off's row lines read \"met on the schematic\" for every run here;",
             "the cells each run took from their netlists are those its last line names",
-            "(\"Schematic of ...\"), and in the runs of the extracted core hinro_core is",
-            "not among them.", ""]
+            "(\"Schematic of ...\"), and in the runs of the extracted leaves only",
+            "hinro_ctrl is among them.", ""]
 
     corner_runs = {}
-    text += section(f"1. Schematic and extracted core at the {len(SIGNOFF_CORNERS)} corners", "=")
-    text += ["Each bench of the sign-off runs at its rows' corners twice: with the core's",
-             "schematic (``--schematic``) and with the extracted core, as CI runs it; cp,",
+    text += section(f"1. Schematic and extracted leaves at the {len(SIGNOFF_CORNERS)} corners", "=")
+    text += ["Each bench of the sign-off runs at its rows' corners twice: with the leaves'",
+             "schematics (``--schematic``) and with the leaves extracted, as CI runs it; cp,",
              "which no row reads, and idd run at every sign-off corner. The",
              f"mismatch rows are 30 seeds of settle at {MISMATCH_CORNER}, each time on both",
              "netlists. Each table gives the figures the bench printed and what the",
@@ -390,7 +391,7 @@ def main(argv=None):
     text += ["Wall time of each bench of section 1 at its rows' corners, each corner or",
              "seed one ngspice process on one core, with other records runs sharing the",
              "machine. A time is that of the whole command, netlisting included.", ""]
-    text += list_table(["Bench", "Core", "Seconds", "Cores"],
+    text += list_table(["Bench", "Netlist", "Seconds", "Cores"],
                        [[bench, netlist, f"{seconds:.0f}", str(cores)] for bench, netlist, seconds, cores in times])
     text.append("")
 
