@@ -114,15 +114,15 @@ fifth phi1 rise.
 
 The figures below are from doc/records.rst section 1, where ``make records``
 ran every bench of the sign-off at its rows' corners twice on this revision:
-once with the core's schematic (``signoff sim ... --schematic``) and once with
-the core as drawn in Magic and extracted with its wiring capacitance, which is
-what ``signoff run signoff/hinro.toml`` judges. The sampling network, clock
-generator and controller are simulated from their netlists in both, the first
-two with their estimated wire and bottom-plate loads. The limits are those of
-the specification. Each cell gives schematic / extracted. The model's rows
-(model.*) are the figures of the model bench, whose block simulations and
-transistor step ran on each of the two netlists. Every run was made on this
-revision, at the five corners of the sign-off.
+once with every leaf from its netlist (``signoff sim ... --schematic``), where
+only the wire estimates between the leaves stand for the layout, and once
+with the core, the sampling network and the clock generator as drawn in
+Magic and extracted with their wiring capacitance, which is what ``signoff
+run signoff/hinro.toml`` judges. The controller is its synthesised netlist in
+both. The limits are those of the specification. Each cell gives schematic /
+extracted. The model's rows (model.*) are the figures of the model bench,
+whose block simulations and transistor step ran on each of the two netlists.
+Every run was made on this revision, at the five corners of the sign-off.
 
 The figures named after a row are judged by it: the row's limit holds at
 every corner, and the mismatch rows in every one of 30 seeds at
@@ -132,45 +132,50 @@ that one netlist's run did not print.
 .. include:: corners.rst
 
 In 30 mismatch seeds at ss_000C_1v71 the settling error is at most
-0.0024 / 0.0063 % and the least saturation margin is 77.5 / 80.8 mV. 30 seeds
-of the extracted core at ss_085C_1v71 and at ff_000C_1v89, outside the locked
-mismatch corner, keep every seed saturated (doc/records.rst sections 15 and
-16): the least margin is 55.6 mV at ss_085C_1v71 (an NMOS cascode at the low
-output) and 74.7 mV at ff_000C_1v89 (the NMOS tail), and the settling error
-is at most 0.0081 % and 0.0038 %. The controller's self-checking testbench
-finds no mismatch and no unknown output.
+0.0024 / 0.0070 % and the least saturation margin is 76.5 / 68.9 mV (the
+NMOS tail). 30 seeds of the extracted leaves at ss_085C_1v71 and at
+ff_000C_1v89, outside the locked mismatch corner, keep every seed saturated
+(doc/records.rst sections 15 and 16): the least margin is 40.4 mV at
+ss_085C_1v71 (an NMOS cascode at the low output, seed 7) and 58.9 mV at
+ff_000C_1v89 (the NMOS tail), and the settling error is at most 0.0088 % and
+0.0046 %. The 40.4 mV is below the 50 mV held in every seed since the first
+review and stands in signoff/pending. The controller's self-checking
+testbench finds no mismatch and no unknown output.
 
-At the five corners the least saturation margin is 82.1 to 94.7 mV on the
-schematic and 83.2 to 96.7 mV on the extracted core (settle). On the
-extracted core the device that sets it is the NMOS tail at tt_025C_1v80 and
+At the five corners the least saturation margin is 82.1 to 93.5 mV on the
+schematic and 83.1 to 97.2 mV on the extracted leaves (settle). On the
+extracted leaves the device that sets it is the NMOS tail at tt_025C_1v80 and
 ff_000C_1v89, the NMOS cascode at ss_085C_1v71 and ss_085C_1v71_rclow, and
 the NMOS input pair at ss_000C_1v71, each 40 ns into a phi2.
 
-The output common mode 40 ns into phi2 is -3.9 to +2.9 mV from vocm on the
-schematic and -2.3 to +5.3 mV on the extracted core, at the five corners and
-the three input CMs (settle's log). The held benches' operating points are
--0.4 to +1.0 / +1.4 to +2.9 mV from vocm, and the mean current into the vocm
-pin is -0.16 to +0.15 / -0.15 to +0.10 uA at the five corners (idd). The summing nodes carry
-333.1 to 352.5 / 370.6 to 391.2 fF of parasitic capacitance (cp) against the
-350 fF aimed at. This stands in signoff/pending, and against the 1.3 to
-1.7 pF of cells a side it raises the rms sampling noise by 11 to 14 %.
+The output common mode 40 ns into phi2 is -4.1 to +3.1 mV from vocm on the
+schematic and -2.1 to +5.7 mV on the extracted leaves, at the five corners
+and the three input CMs (settle's log). The held benches' operating points are -0.4 to +0.9 / +1.7 to +3.1 mV from
+vocm, and the mean current into the vocm pin is -0.16 to +0.15 / -0.72 to
++0.14 uA at the five corners (idd). The summing nodes carry 333.1 to 352.5 /
+481.9 to 502.5 fF of parasitic capacitance (cp) against the 350 fF aimed at.
+Of the rise on the extracted leaves, about 70 fF a side is the edge coupling
+of each cell's top plate to its own bottom plate (8.8 fF a cell, section
+7.2), which samples and flips with its cell, and about 41 fF is the sampling
+network's wiring to vss, vsum and the reset clocks. This stands in
+signoff/pending.
 
 While the output slews, the joined hold units couple the summing nodes'
 common mode to the output's, which could take headroom from the tails inside
 the first 40 ns of phi2, where no margin is judged. settle logs each device's
-least margin there, role by role. The tails keep at least 87.4 mV on the
-extracted core at the five corners and 80.7 mV in 30 seeds at ss_000C_1v71.
-The NMOS cascode of the falling side comes closest, about 9 ns into phi2: on
-the extracted core it keeps 23.4 mV at ff_000C_1v89 and 51.8 to 87.3 mV at
-the other corners, and on the schematic, whose outputs carry none of the
-extracted core's 119 fF of output wiring, it reaches -45.4 mV at tt_025C_1v80, -39.0 mV at
-ss_000C_1v71, -34.7 mV at ff_000C_1v89, -5.2 mV at ss_085C_1v71 and +46.8 mV
-at ss_085C_1v71_rclow.
+least margin there, role by role. The tails keep at least 87.5 mV on the
+extracted leaves at the five corners and 68.9 mV in 30 seeds at
+ss_000C_1v71. The NMOS input pair comes closest on the extracted leaves: it
+keeps 28.3 mV at ss_085C_1v71, 31.7 to 54.0 mV at the other corners and
+34.6 mV in the 30 seeds. On the schematic, whose leaves carry none of their
+extracted wiring, the NMOS cascode of the falling side reaches -45.4 mV at
+tt_025C_1v80, -40.2 mV at ss_000C_1v71, -38.0 mV at ff_000C_1v89, -22.1 mV
+at ss_085C_1v71 and +32.4 mV at ss_085C_1v71_rclow, about 9 ns into phi2.
 
 With mismatch, the servo's own offset moves the phase-2 output CM. In 30
-seeds of the extracted core it spans -9.4 to +12.6 mV at ss_000C_1v71, -11.8
-to +15.4 mV at ss_085C_1v71 and -13.0 to +18.8 mV at ff_000C_1v89, beyond
-the +-10 mV held at the corners in 3, 7 and 10 seeds. This stands in
+seeds of the extracted leaves it spans -6.3 to +11.8 mV at ss_000C_1v71,
+-6.6 to +14.2 mV at ss_085C_1v71 and -6.7 to +15.9 mV at ff_000C_1v89,
+beyond the +-10 mV held at the corners in 1, 4 and 4 seeds. This stands in
 signoff/pending. The margins above are from the same runs.
 
 The step response and the loop gain at tt_025C_1v80 are plotted in
@@ -530,17 +535,18 @@ come from the gm/Id and gm/gds sweep of doc/plots/gmid.png (``make gmid``).
      - about 0.1 mA
    * - hinro_core
      - the three blocks above and 3.6 pF of vocm decoupling; drawn in Magic
-       (section 7)
+       (section 7.1)
      -
    * - hinro_samp
      - five units per side built from 185 fF MIM cells, LVT transmission
        gates sized for their on-resistance at ss_000C_1v71 (at most 0.9 kOhm
        for a 370 fF unit), summing-node reset to vsum, the hold units of both
-       sides joined in phi2
+       sides joined in phi2; drawn in Magic (section 7.2)
      - none
    * - hinro_clkgen
      - static CMOS buffers, the p1d delay of four long-channel inverters,
-       per-unit flip and hold phases as NAND gates of phi2 with the gain bits
+       per-unit flip and hold phases as NAND gates of phi2 with the gain bits;
+       drawn in Magic (section 7.3)
      - about 20 uA
    * - hinro_ctrl
      - two-stage reset release synchroniser, two-stage pin synchroniser, gain
@@ -570,8 +576,9 @@ nodes' move with the input CM to a quarter at gain 4.
 Each bench is named after the figures it prints. The plain decks and the
 settle command are run by ``signoff`` at the five corners below, and the
 mismatch rows by 30 fixed seeds of the settle bench at ss_000C_1v71. In
-``signoff run signoff/hinro.toml`` the core is the extracted layout; the
-sampling network, clock generator and controller are their netlists.
+``signoff run signoff/hinro.toml`` the core, the sampling network and the
+clock generator are their extracted layouts, joined by the wire estimates of
+spice/hinro_wires.inc, and the controller is its synthesised netlist.
 
 .. list-table::
    :header-rows: 1
@@ -634,7 +641,8 @@ cap_mim_m3_1 per side.
    * - func
      - 21 samples at gains 1, 2, 4 and code 11 with pin changes 75 ns into
        a period, input CM 0.85 and 0.95 V, a 1.25 FS sample and the one after
-       it, each output against the gain the latency rule predicts
+       it, each output against the gain the latency rule predicts; the p1 to
+       p1d delay and the p1d to p2 gap at mid-rail in the fifth period
    * - dcgain
      - the core's gain at its own pins in the gain-1 loop held in phi2, .ac at
        1 kHz for a0 and a slow ramp of the output for the gain against swing
@@ -703,7 +711,9 @@ signoff/hinro_samp.toml 189 s, the last three beside the first. This is over
 the 35 minutes aimed at and stands in signoff/pending.
 
 Four planted faults are run by the sign-off, each on a copy of the tree. The
-table below lists them with the check that catches each.
+two in the sampling network are slips in its layout script, which the copy
+draws again (``build = "make layout"``), because every bench simulates the
+drawn cell. The table below lists them with the check that catches each.
 
 .. list-table::
    :header-rows: 1
@@ -711,12 +721,14 @@ table below lists them with the check that catches each.
    * - Patch
      - Slip
      - Caught by
-   * - tests/faults/hinro_samp_unit_typo.patch
-     - one 185 fF cell of the N side's gain-4 flip unit typed with a length
-       of 7.5 um in place of 9.5 um
+   * - tests/faults/hinro_samp_unit_length.patch
+     - one 185 fF cell of the N side's u0b, which flips at gain 4, drawn
+       7.5 um long in place of 9.5 um
      - gain_err_g4
-   * - tests/faults/hinro_samp_sum_wire_unit.patch
-     - the wire estimate on sump typed 1.2p in place of 12f
+   * - tests/faults/hinro_samp_dummy_tops.patch
+     - the four dummies under each side's summing spines drawn with their top
+       plates on the spine in place of the vss mesh, about 0.7 pF more on
+       each summing node
      - noise_in_g4, from the model
    * - tests/faults/hinro_ctrl_second_stage.patch
      - the second stage of the pin synchroniser loaded from the pins in
@@ -730,12 +742,33 @@ table below lists them with the check that catches each.
 7. Layout
 =========
 
-The core (hinro_ota, hinro_cmfb, hinro_bias and the vocm decoupling) is drawn
-by layout/hinro_core.tcl, a Magic script on the kit's device generators with
-its wiring as explicit wire and via segments; ``make layout`` writes
-build/layout/hinro_core.mag and .gds, and ``make layout-plot`` renders
-doc/plots/hinro_core_layout.png with KLayout. The cell is 117.52 x 131.47 um,
-15 450 um2.
+The three analog leaves are drawn, each by a short Magic script on the
+kit's device generators with its wiring as explicit wire and via segments
+(layout/hinro_core.tcl, hinro_samp.tcl and hinro_clkgen.tcl, with the wire,
+via and device procs they share in layout/geometry.tcl). ``make layout``
+draws each cell into build/layout/CELL/, and ``make layout-CELL`` draws one.
+``make layout-plot`` renders doc/plots/CELL_layout.png with KLayout. The
+table below gives each cell's size, from the sign-off's LVS figure
+CELL.area_um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - hinro_core
+     - 117.52 x 131.47
+     - 15 450
+   * - hinro_samp
+     - 104.0 x 116.0
+     - 12 064
+   * - hinro_clkgen
+     - 43.50 x 25.33
+     - 1 102
+
+7.1 OTA core
+------------
 
 The transistors stand in one column on the core's axis: the NMOS and PMOS
 tails beside the bias replicas that copy them, the NMOS input pair, the NMOS
@@ -756,6 +789,67 @@ revision; the DC gain is that of section 4 (extracted). The extraction adds
 about 37.5 fF of wiring capacitance to each core input (22 fF of it to the
 PMOS-pair gate beside Cc), 118 to 119 fF to each output, 82 fF to cmc and
 28 fF to the tie node, in the extracted netlist of the records runs.
+
+7.2 Sampling network
+--------------------
+
+Each side's eight 9.5 um cells stand in the middle two columns of a 4 x 6
+array, and the sixteen cells around them are dummies of the same size with
+both plates on vss. The units are placed point-symmetric about the array's
+centre: u1, u2 and u3 each have their two cells on opposite corners of the
+unit block, and u0a and u0b sit on its diagonal nearest the centre. The N
+side's array is the mirror image of the P side's about the cell's axis, so a
+gradient moves both sides alike. The cell pitch (12.5 x 11.04 um) is set by
+the 1.34 um that a MIM keeps from unrelated metal3.
+
+Each bottom plate drops through one via2 onto a metal2 track of its own, and
+every track is 58.5 um long, so each cell sees the same strap to its
+switches. The summing node runs on two metal5 spines over each side's unit
+columns with three via4 into every top plate. Under the spines lie only
+their own top plates and a metal4 mesh at vss in the gaps between the cells,
+so no clock, bottom-plate or output wire runs beside a summing wire. The
+transmission gates stand in an NMOS row and a PMOS row below the arrays, with
+the hold gates nearest the axis, and the top-plate reset gates sit at the
+top edge beside the summing pins. sump, sumn, outp, outn and vsum leave on
+the top edge toward the core, and vinp, vinn and every clock line on the
+bottom edge.
+
+The extraction (``signoff extract signoff/hinro_samp.toml hinro_samp``) gives
+each summing node about 41 fF to fixed nodes beside its
+cells (35 fF to vss, 4.5 fF to vsum and the rest to the reset clocks), and
+about 8.8 fF per cell from each top plate's edge to its own bottom plate,
+which scales with the cell and so acts as part of Cs. Each bottom-plate net
+carries 45 to 95 fF, and each output 64 fF.
+
+7.3 Clock generator
+-------------------
+
+The clock generator stands in three row pairs, each an NMOS row and a PMOS
+row facing each other across a routing channel, with shared rails between
+the pairs. Each switch phase is a vertical slice 3.16 um wide through the
+three pairs, in the order p1, p1d, p2, fl4, hd4 to fl1, hd1: its NAND (where
+the line is gated) in the lowest pair, the always-on transmission gate and
+the middle inverter in the second, and the two output drivers in the third.
+The four long-channel p1d delay stages stand together in the lowest pair
+under the p1 and p1d slices. The two drivers of each complementary pair are
+mirror images and leave on metal3 of the same length from the same via
+positions, so the true and complement lines of p1, p2 and fl3 carry 3.39 /
+3.42, 3.00 / 3.01 and 2.61 / 3.01 fF of wiring. Every switch phase leaves on
+the top edge, toward the sampling network and core, and phi1, phi2, f4 to f1
+and ck on the bottom edge.
+
+7.4 Checks
+----------
+
+Each drawn leaf has a configuration of kind analog: DRC in the KLayout deck
+and in Magic's full rules, LVS in netgen against its SPICE netlist,
+extraction of the wiring capacitance, and one locked row on the extracted
+cell, with the other leaves from their netlists. signoff/hinro_core.toml
+holds dc_gain_core (dcgain at four corners), signoff/hinro_samp.toml
+gain_err_g4_samp (the gain bench) and signoff/hinro_clkgen.toml
+function_clkgen (func). signoff/hinro.toml simulates the three leaves as
+drawn and extracted in every bench. The lines that join the leaves are
+estimated in spice/hinro_wires.inc until the macro is drawn.
 
 .. include:: flow.rst
 

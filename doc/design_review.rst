@@ -8,7 +8,9 @@ Hinro design review findings
 The architecture of the amplifier was reviewed before design (DR-1 to DR-12),
 the first whole circuit after it (R-1 to R-6), the servo CMFB and the joined
 hold units that came out of R-2 after that (A-1 to A-5, section 2), and the
-signed-off amplifier with its core drawn (R-7 to R-13).
+signed-off amplifier with its core drawn (R-7 to R-13). The findings of the
+review of the fifth corner and of the plan for the drawn macro (R-14 to R-20)
+are in section 3.
 Each finding is listed with the case that failed, its severity, the fix taken
 and the test or run that covers it. The status column gives what this
 revision's runs show: the figures are from doc/records.rst section 1, where
@@ -344,3 +346,90 @@ done with each:
      - In that version, a replica with a servo trim in a calibration phase.
      - Not run: the version is not built.
      - open
+
+3. Review of the fifth corner and of the plan for the drawn macro
+=================================================================
+
+The amplifier signed off at five corners and the plan for the remaining
+drawn work were reviewed once more. R-14 and R-15 concern the model and are
+taken with the gain-8 mode; R-16 to R-20 concern the drawn macro. The table
+gives what this revision holds for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R-14
+     - The model lumps both pairs into one transconductor with one slewing
+       limit, and could not follow the faster circuit of
+       doc/failures.rst 1.43, which was reverted for it.
+     - major
+     - Two transconductors in the model, each with its large-signal curve
+       from a DC sweep of its pair; the circuit better on the rows is kept.
+     - model with agree_01pct and agree_1pct at five corners on the kept
+       circuit; pytest on a netlist whose PMOS tail differs.
+     - open: not built yet
+   * - R-15
+     - On a gain-4 step of another size the model's instants come 0.32 to
+       0.49 ns early, and it lacks the transistors' slow tail.
+     - minor
+     - The tail's source found by a block simulation and given to the model
+       as a doublet; steps of several sizes and both directions at every
+       gain.
+     - model instants against transistor steps, recorded.
+     - open: not built yet
+   * - R-16
+     - A deck of the macro would define hinro_pga twice (the extracted macro
+       and spice/hinro_pga.spice through pga_load.inc), and settle.py finds
+       the OTA's devices inside hinro_core.
+     - blocker
+     - The top level included only where hinro_pga is not a listed cell; the
+       benches find the devices by their flat names.
+     - a pytest that a written deck defines each subcircuit once; the
+       macro's settle log.
+     - open: the macro is not drawn; signoff/hinro_pga.toml runs its row on
+       the leaves' netlists and stands in signoff/pending
+   * - R-17
+     - The controller's routed GDS lives in build/flow, which every flow run
+       empties while other configurations run beside it.
+     - major
+     - ``make layout`` runs the flow once and copies its GDS and netlist
+       beside the layout.
+     - CI on a clean clone with the configurations side by side.
+     - open: the macro is not drawn
+   * - R-18
+     - The LEF would obstruct only drawn metal, so a chip's router could run
+       a digital net over the summing-node arrays.
+     - major
+     - OBS over the whole outline on every routing layer.
+     - the LEF read back.
+     - open: no LEF yet
+   * - R-19
+     - The macro's one locked row is blind to its wiring, and with the
+       leaves' wire estimates removed hinro.toml would join the drawn leaves
+       by ideal wires.
+     - major
+     - The lines between the leaves are estimated in spice/hinro_wires.inc,
+       which hinro_pga and every bench that places the leaves include, until
+       the macro is drawn; project rows and a DRC- and LVS-clean fault on the
+       extracted macro.
+     - every bench of signoff/hinro.toml with the three leaves extracted and
+       spice/hinro_wires.inc; the macro's rows once drawn.
+     - partly: the estimates are in every bench; the macro's rows are open
+   * - R-20
+     - CI time grows with every drawn leaf, and a layout fault redraws every
+       cell.
+     - major
+     - A layout target for each cell (``make layout-CELL``); KLU on the
+       settle, func, gain and idd transients (doc/failures.rst 1.51); the
+       time of each configuration recorded.
+     - .ci/run on a clean clone, timed per configuration (doc/datasheet.rst
+       section 6).
+     - partly: the flow still runs in the flow bench; the macro is not
+       drawn

@@ -501,3 +501,101 @@ limit allow. A model that slews at 2 (I_N + I_P) brought that to 0.108 % but
 moved the model 50 % further off at ss_085C_1v71_rclow on the kept circuit,
 so neither was kept. The circuit stays at alpha 0.35, and the ratio and the
 0.1 % instant stand in signoff/pending.
+
+1.44 Gate contacts on one end of a multi-finger switch
+------------------------------------------------------
+
+The first drawn sampling network gave LVS 43 NMOS devices where the
+schematic has 26. The kit's generator contacts the gates of alternate
+fingers at opposite ends, so a gate bar on one end reached only half of the
+fingers and the others floated as devices of their own. Every switch now has
+gate bars on both ends, joined by a metal1 strap past the last bar.
+
+1.45 Finger pitch of the 0.15 um devices
+----------------------------------------
+
+Metal1 spacing failed in the sampling network (17 errors in the KLayout
+deck, 908 in Magic's rules) and the clock generator. layout/geometry.tcl
+takes the generator's bar pitch as l + 0.29 um, which holds for the core's
+devices of 0.35 um and longer, but every multi-finger device at l = 0.15 um
+is drawn at a 0.48 um pitch. The two new scripts take the pitch of these
+devices as 0.48 um, and the clock generator checks each ring against the
+generator's FIXED_BBOX. The core's script is unchanged, because its output
+would move.
+
+1.46 Tap rings of rows that share a rail
+----------------------------------------
+
+The clock generator's rows first failed licon.2 on the shared vdd rail
+(22 errors), where both PMOS rows put their ring contacts on the same line
+at different offsets, and difftap.3 where one row's ring came within 0.01 um
+of the next row's across a gap. The sampling network's PMOS rings failed
+difftap.3 at 0.4 um apart. The row above a shared rail now draws no
+rail-side ring contacts, a plain tap line under each rail joins the rings,
+and the sampling network's PMOS rings stand 0.6 um apart.
+
+1.47 Metal notches and areas at via stacks
+------------------------------------------
+
+Via pads standing 0.03 um proud of short metal2 jogs beside a strap failed
+m2.2 in the clock generator (10 errors in the KLayout deck, 32 in Magic's
+rules), and the via stack at the reset NMOS's vss failed metal3's minimum
+area in the sampling network. The jogs are 0.28 um wide under via2 with via1
+turned along them, and the stack has a 0.5 um metal3 pad.
+
+1.48 Longer p1 to p1d delay with the clock generator drawn
+----------------------------------------------------------
+
+The drawn clock generator adds about 3 fF of wiring to each node of the
+four long-channel delay stages, which lengthened the p1 to p1d delay from
+0.70 to 1.11 ns at ff_000C_1v89 and from 1.19 to 1.87 ns at ss_085C_1v71
+(a deck of the clock generator alone with lumped loads; the figures
+disappear with the extracted capacitors stripped). The gap from p1d's fall
+to p2's rise at ss_085C_1v71 fell from 2.01 to 1.42 ns. Both still leave
+the delay above its 0.5 ns floor and p2 clear of p1d, so the stages were not
+resized. func now prints the delay and the gap at every corner with the
+whole amplifier as its load.
+
+1.49 Planted layout fault that left cells floating
+--------------------------------------------------
+
+The first layout slip planted for the gain row stopped the loop that drops
+the summing spines onto the top plates one row short. The two top-row cells
+of each side then had floating top plates, gmin stepping and source stepping
+both failed in the gain bench, and the transient operating point took over
+five minutes where the bench takes about one. The planted slip is now one
+cell drawn 7.5 um long, which keeps every node connected and gives a gain
+error of 3.97 % at tt_025C_1v80.
+
+1.50 Model counting a dummy on the summing node as a cell
+---------------------------------------------------------
+
+With the planted slip that joins two dummies' top plates to each summing
+spine, the model read Cs as 1625 fF at ss_085C_1v71_rclow and the noise
+estimate fell to 121.0 uV, because it took every MIM on the summing node
+for a sampling cell. A cell is now a MIM whose bottom plate a switch joins to
+that side's input; any other MIM on the summing node counts in Cp, which the
+held deck measures.
+
+1.51 KLU on the start-up transient
+----------------------------------
+
+``.options klu`` ran the settle transient in 89 s where the default solver
+took 133 s at tt_025C_1v80, with the same figures, and func, gain and idd
+by 8 to 25 % faster. On startup, whose supply and references ramp from zero,
+KLU had not finished after 14 minutes where the default solver takes 261 s,
+so startup keeps the default solver. On dcgain, KLU took 77 s in place of
+113 s at tt_025C_1v80 but moved the held operating point (vocm_err_mv 79.8
+in place of 2.5, a0_db 71.7 in place of 70.3), so the held benches keep the
+default solver too.
+
+1.52 A drawn leaf's row held open by the leaves listed beside it
+----------------------------------------------------------------
+
+With the sampling network drawn, gain_err_g4_samp stayed open in
+signoff/hinro_samp.toml ("hinro_ctrl, hinro_clkgen, hinro_core has no layout
+yet; met on the schematic"), and function_clkgen the same way, because a
+configuration of kind analog holds its rows to every listed cell as drawn.
+Each of the two configurations now lists only its drawn leaf and takes the
+other leaves, the controller and the kit's standard cells as included
+netlists, which is what its locked row describes.

@@ -35,7 +35,10 @@ inn -1k-> |   hinro_samp     |------------>|        hinro_core          |--+--> 
 
 The leaves are hand-written SPICE in spice/, the gain controller is
 SystemVerilog in rtl/, synthesised to the kit's standard cells and simulated as
-their transistors. spice/hinro_pga.spice wires the leaves together.
+their transistors. spice/hinro_pga.spice wires the leaves together. The OTA
+core, the sampling network and the clock generator are drawn in Magic
+(layout/), and every bench of the sign-off simulates the three as drawn and
+extracted.
 
 ## Results
 
@@ -95,13 +98,14 @@ and the Gm that the recycling pair adds (sections 4.1 to 4.4).
 The project needs the sign-off tool `signoff`, which runs the benches at every
 corner and holds each figure to the locked rows of the specification. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item stands in signoff/pending with its reason. It has four
-configurations. signoff/hinro.toml judges the whole amplifier, with the core
-as drawn and extracted, against every locked row at the five corners, and
-signoff/hinro_core.toml judges the drawn core itself (DRC, LVS, extraction and
-its DC-gain row). signoff/hinro_samp.toml and signoff/hinro_clkgen.toml will
-judge the sampling network and the clock generator once they are drawn; until
-then they run their rows on the schematics and stand open. The other
+that every failing item stands in signoff/pending with its reason. It has five
+configurations. signoff/hinro.toml judges the whole amplifier, with the three
+analog leaves as drawn and extracted, against every locked row at the five
+corners. signoff/hinro_core.toml, signoff/hinro_samp.toml and
+signoff/hinro_clkgen.toml each judge one drawn leaf (DRC, LVS, extraction and
+its one locked row, with the other leaves from their netlists).
+signoff/hinro_pga.toml will judge the macro once it is drawn; until then it
+runs its settling row on the leaves' netlists and stands open. The other
 tools are ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen,
 KLayout, OpenROAD with its flow scripts under FLOW_HOME, the SKY130 kit under
 PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest.
@@ -121,9 +125,10 @@ pass with
 make check
 ```
 
-`make layout` draws the core from layout/hinro_core.tcl into build/layout/
-(`make all` and CI run it), `make layout-plot` renders
-doc/plots/hinro_core_layout.png, `make flow` places and routes the gain
+`make layout` draws the core, the sampling network and the clock generator
+from layout/CELL.tcl into build/layout/CELL/ (`make all` and CI run it, and
+`make layout-CELL` draws one), `make layout-plot` renders
+doc/plots/CELL_layout.png, `make flow` places and routes the gain
 controller into build/flow/, `make plots` draws the datasheet's curves from
 the sign-off's typical-corner runs, `make records` repeats the runs kept
 outside CI (doc/records.rst), and `make gmid` the device sweep behind the
@@ -137,7 +142,7 @@ sizes (doc/plots/gmid.png).
 | rtl/ | the gain controller and its synthesis script |
 | flow/ | the controller's OpenROAD configuration, constraints and run script |
 | model/ | the behavioural model and its block simulations |
-| layout/ | the Magic script that draws the core |
+| layout/ | the Magic scripts that draw the three analog leaves, and their shared procs |
 | benches/ | ngspice decks and bench commands |
 | tools/ | waveform extraction, netlist writer, device sweep, run records |
 | signoff/ | sign-off configuration, the lock's copy, open items |
