@@ -191,9 +191,10 @@ Noise and SFDR are estimates of the model (section 9), which takes its
 parameters from block simulations at each corner. ngspice has no periodic
 noise analysis, so the OTA's noise in phi2 is integrated from .noise of the
 held amplifier and the sampled terms are added as kT/C. The table below gives
-the input-referred terms at gain 4 in uV rms on the extracted core, from
-``signoff sim signoff/hinro.toml model --corner CORNER --samples 0 -j 1`` on
-this revision, with the sampling cells of 9.5 um. The amplifier's total is the
+the input-referred terms at gain 4 in uV rms on the extracted leaves, from the
+runs of doc/records.rst section 1.11 (``signoff sim signoff/hinro.toml model``
+at the five corners) on this revision, with the sampling cells of 9.5 um.
+The amplifier's total is the
 noise_in_g4 row (at most 150 uV). The converter's own kT/C, its switch opening
 on 1 pF of cap_mim_m3_1 per side, is the converter's term and is given beside
 it with the root-sum-square of the two.
@@ -210,49 +211,49 @@ it with the root-sum-square of the two.
      - Root-sum-square
      - SFDR (dB, at least 66)
    * - tt_025C_1v80
-     - 83.4
-     - 33.5
-     - 71.8
-     - 115.0
+     - 85.8
+     - 35.5
+     - 70.5
+     - 116.6
      - 22.7
-     - 117.2
-     - 93.0
+     - 118.8
+     - 92.5
    * - ss_085C_1v71
-     - 84.6
-     - 34.0
-     - 77.7
-     - 119.8
+     - 86.8
+     - 35.8
+     - 76.1
+     - 120.9
      - 23.5
-     - 122.1
-     - 84.2
+     - 123.1
+     - 83.9
    * - ff_000C_1v89
-     - 86.6
-     - 34.8
-     - 71.1
-     - 117.4
+     - 89.4
+     - 37.1
+     - 69.8
+     - 119.4
      - 23.2
-     - 119.6
-     - 95.9
+     - 121.6
+     - 95.5
    * - ss_000C_1v71
-     - 74.0
-     - 30.1
-     - 72.6
-     - 108.0
+     - 76.0
+     - 31.7
+     - 71.1
+     - 108.8
      - 20.5
-     - 109.9
-     - 95.4
+     - 110.7
+     - 95.0
    * - ss_085C_1v71_rclow
-     - 98.9
-     - 39.5
-     - 84.7
-     - 136.1
-     - 26.5
-     - 138.6
-     - 83.6
+     - 102.1
+     - 42.1
+     - 82.7
+     - 138.0
+     - 26.6
+     - 140.5
+     - 83.2
 
 The sampling term is largest at ss_085C_1v71_rclow, where the kit's low MIM
-corner leaves 1.30 pF of cells per side at 85 C. The summing nodes' 371 to
-392 fF of parasitic raise it by 11 to 14 %. The converter's term adds 1.9 to
+corner leaves 1.30 pF of cells per side at 85 C. The summing nodes' 482 to
+503 fF of parasitic raise it by 14 to 17 %. The converter's term adds 1.9 to
 2.5 uV to the amplifier's total. The CMFB's refresh capacitors add 30 to
 39 uV rms to the output common mode and nothing to the differential output.
 The OTA's input-referred density at tt_025C_1v80 is plotted in
@@ -264,7 +265,7 @@ coherent samples each read 0.2 ns before phi2 falls
 (doc/plots/model_sfdr.png). At tt_025C_1v80 the third harmonic sets it, and
 it comes from the OTA's gain falling with swing
 (doc/plots/model_gain_swing.png), which is least at ss_085C_1v71_rclow:
-68.2 dB at zero and 64.6 dB at +-0.4 V. The model holds no capacitor voltage
+68.2 dB at zero and 64.7 dB at +-0.4 V. The model holds no capacitor voltage
 coefficient and no switch nonlinearity, so the figure is that of the OTA and
 the loop alone.
 
@@ -275,13 +276,13 @@ The cells' mismatch (the kit's MIM matching parameter over each cell's area,
 -----------------------------
 
 The model's settling error from 40 to 47 ns into phi2 agrees with the
-transistors' within 0.0012 % of full scale at every corner (model_agree, at
+transistors' within 0.0011 % of full scale at every corner (model_agree, at
 most 0.02 %). Both are near zero there, so the model is also held to the
 transistors where the error can still be seen: its error at the instant the
 transistors' error falls to 0.1 % must lie within 0.02 % of 0.1 % (the
 project's row agree_01pct). The table below gives the instants at which the
 transistors reach 1 % and 0.1 % and the model's error there, from the same
-runs as section 4.1.
+runs as section 4.1, on the extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -294,40 +295,40 @@ runs as section 4.1.
      - agree_01pct (%)
      - Error from 40 ns, model / transistors (%)
    * - tt_025C_1v80
-     - 12.79
-     - 1.014
-     - 18.96
-     - 0.0994
-     - 0.0006
-     - 0.00004 / 0.0008
+     - 13.67
+     - 1.081
+     - 20.32
+     - 0.1063
+     - 0.0063
+     - 0.00011 / 0.0010
    * - ss_085C_1v71
-     - 16.01
-     - 0.982
-     - 23.89
-     - 0.0926
-     - 0.0074
-     - 0.0007 / 0.0005
+     - 17.02
+     - 1.046
+     - 25.41
+     - 0.0999
+     - 0.0001
+     - 0.0017 / 0.0012
    * - ff_000C_1v89
-     - 11.05
-     - 1.009
-     - 16.38
-     - 0.0994
-     - 0.0006
-     - 0.000003 / 0.0008
+     - 11.88
+     - 1.080
+     - 17.67
+     - 0.1070
+     - 0.0070
+     - 1.4e-05 / 0.0010
    * - ss_000C_1v71
-     - 13.54
-     - 1.069
-     - 20.08
-     - 0.1037
-     - 0.0037
-     - 0.00009 / 0.0005
+     - 14.49
+     - 1.118
+     - 21.48
+     - 0.1092
+     - 0.0092
+     - 0.00023 / 0.00064
    * - ss_085C_1v71_rclow
-     - 13.97
-     - 0.948
-     - 20.77
-     - 0.0897
-     - 0.0103
-     - 0.0001 / 0.0013
+     - 15.00
+     - 1.025
+     - 22.34
+     - 0.0982
+     - 0.0018
+     - 0.00035 / 0.0014
 
 The model once read 2 to 22 % low at these instants, and agree_01pct was
 0.0219 % at ss_085C_1v71 and 0.0226 % at ss_085C_1v71_rclow. Its two poles
@@ -372,6 +373,12 @@ for each model on the same extracted netlists.
      - 0.0006
      - 0.0037
      - 0.0103
+   * - the same, the three leaves drawn and extracted
+     - 0.0063
+     - 0.0001
+     - 0.0070
+     - 0.0092
+     - 0.0018
 
 The model's step still decays 1 to 2.5 % faster than the transistors'
 (3.34 against 3.42 ns from 12 to 20 ns at ss_085C_1v71). A seventh-order
@@ -413,7 +420,7 @@ is closed, and every figure above is read as phi2 begins to fall, with the
 switch still closed. When the switch opens, its channel charge lands on the
 converter's capacitor. The gain bench read 2 ns after phi2 falls
 (doc/records.rst, gain_open) shows what the converter's own sampling must
-cancel. It is given below on the extracted core, against the read with the
+cancel. It is given below on the extracted leaves, against the read with the
 switch closed.
 
 .. list-table::
@@ -425,30 +432,30 @@ switch closed.
      - Gain shift (%)
      - Offset shift (mV)
    * - tt_025C_1v80
-     - 3.9907
-     - 4.1974
-     - +5.18
-     - +0.0018
+     - 3.9909
+     - 4.1967
+     - +5.16
+     - -0.0036
    * - ss_085C_1v71
-     - 3.9897
-     - 4.1710
-     - +4.54
-     - +0.0041
+     - 3.9896
+     - 4.1701
+     - +4.53
+     - -0.0018
    * - ff_000C_1v89
-     - 3.9906
-     - 4.2359
-     - +6.15
-     - -0.0009
+     - 3.9908
+     - 4.2351
+     - +6.12
+     - -0.0148
    * - ss_000C_1v71
-     - 3.9916
-     - 4.1386
-     - +3.68
-     - +0.0042
+     - 3.9917
+     - 4.1381
+     - +3.67
+     - +0.0021
    * - ss_085C_1v71_rclow
-     - 3.9879
-     - 4.2166
-     - +5.74
-     - +0.0044
+     - 3.9881
+     - 4.2157
+     - +5.71
+     - -0.0043
 
 The injected charge depends on the level that each side passes, so it acts as
 a gain of 3.7 to 6.1 % and leaves the offset alone, because both sides kick
@@ -883,7 +890,9 @@ built on benches/held_loop.inc as dcgain and pm_diff are.
    * - Cs, Cf, Cc, the converter's C
      - every MIM capacitor is found by its nets in the simulated netlist, and
        each size is simulated once by .ac in the reference deck; Cs is the
-       sum of the cells on a summing node and Cf the sum of those whose
+       sum of the cells on a summing node (a cell is a MIM whose bottom plate
+       a switch joins to that side's input, so a dummy tied to the summing
+       node counts in Cp) and Cf the sum of those whose
        bottom plate a p2 or fl4 switch joins to the output, each the mean of
        the two sides; Cc lies between each core input and its PMOS-pair gate,
        the converter's C between cp or cn and vss in
@@ -1027,11 +1036,11 @@ printed beside it with the root-sum-square of the two.
 ==========
 
 The plots in doc/plots are drawn by ``make plots`` (tools/plots.py) from the
-runs named in each plot's title, all at tt_025C_1v80 with the extracted core.
-The ones in this revision come from one ``signoff run signoff/hinro.toml``
-that .ci/run made in a clean clone of the tree with the 9.5 um cells, its
-build/signoff/hinro folder read by ``make plots``. The table below lists
-them.
+runs named in each plot's title, all at tt_025C_1v80 with the three analog
+leaves extracted. The ones in this revision come from one ``signoff run
+signoff/hinro.toml`` that .ci/run made in a clean clone of the tree with the
+three leaves drawn, its build/signoff/hinro folder read by ``make plots``.
+The table below lists them.
 
 .. list-table::
    :header-rows: 1
@@ -1065,4 +1074,10 @@ them.
      - ``make gmid``
    * - hinro_core_layout.png
      - the core's layout
+     - ``make layout-plot``
+   * - hinro_samp_layout.png
+     - the sampling network's layout
+     - ``make layout-plot``
+   * - hinro_clkgen_layout.png
+     - the clock generator's layout
      - ``make layout-plot``

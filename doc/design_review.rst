@@ -13,10 +13,10 @@ review of the fifth corner and of the plan for the drawn macro (R-14 to R-20)
 are in section 3.
 Each finding is listed with the case that failed, its severity, the fix taken
 and the test or run that covers it. The status column gives what this
-revision's runs show: the figures are from doc/records.rst section 1, where
-``make records`` ran every bench of the sign-off at its rows' corners with the
-core's schematic and with the core drawn and extracted, and are given as
-schematic / extracted where both matter.
+revision's runs show: the figures are from doc/records.rst, where ``make
+records`` ran every bench of the sign-off at its rows' corners with every
+leaf from its netlist and with the three analog leaves drawn and extracted,
+and are given as schematic / extracted where both matter.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ schematic / extracted where both matter.
        from a PMOS replica, input CM limited to vocm +- 50 mV.
      - settle at input CM 0.85, 0.9 and 0.95 V with sat_margin_mv at every
        corner; mc_saturation, 30 seeds at ss_000C_1v71.
-     - met: least saturation margin 82.1 to 94.7 / 83.2 to 96.7 mV at the five corners, 77.5 / 80.8 mV in 30 seeds at ss_000C_1v71
+     - met: least saturation margin 82.1 to 93.5 / 83.1 to 97.2 mV at the five corners, 76.5 / 68.9 mV in 30 seeds at ss_000C_1v71
    * - DR-2
      - Gain 1 with a regular-Vt converter switch: the switch hides the 1 pF
        load and the loop keeps 27 to 55 deg.
@@ -46,7 +46,7 @@ schematic / extracted where both matter.
      - pm_diff at every corner; the recorded sweep of the switch resistance
        (doc/records.rst sections 2 and 3); the model carries the switch's R,
        83 to 369 Ohm read at each corner.
-     - met: at least 73.3 / 72.7 deg; at least 65.3 deg for a switch of 0 to 1 kOhm at ss_000C_1v71 (extracted)
+     - met: at least 73.1 / 73.8 deg; at least 66.3 deg for a switch of 0 to 1 kOhm at ss_000C_1v71 (extracted)
    * - DR-3
      - ss_085C_1v71: short channels needed for Gm leave about 53 dB of DC
        gain.
@@ -75,7 +75,7 @@ schematic / extracted where both matter.
        load current.
      - pm_cmfb in phi2 at every corner; the recorded phi1 CM-kick transient
        at ff_000C_1v89 (doc/records.rst section 4).
-     - met: at least 94.9 / 100.0 deg; kick of 17.7 mV settled in 5 ns with 5.3 % overshoot (extracted)
+     - met: at least 95.3 / 99.8 deg; kick of 15.8 mV settled in 5.2 ns with 5.9 % overshoot (extracted)
    * - DR-6
      - ss_000C_1v71, -FS to +FS at gain 4: slewing with (1 - alpha) and
        (1 + alpha) I_N dips the output CM by 0.16 V.
@@ -84,7 +84,7 @@ schematic / extracted where both matter.
        recovery.
      - settle at ss_000C_1v71 with vout_min_v; func with a 1.25 FS sample at
        gain 1 and the sample after it.
-     - met: lowest output 0.655 / 0.698 V; func at most 0.127 / 0.170 % FS
+     - met: lowest output 0.630 / 0.698 V; func at most 0.127 / 0.161 % FS
    * - DR-7
      - Extracted core: device names change, and a margin over a whole run is
        negative on a sound design.
@@ -124,8 +124,8 @@ schematic / extracted where both matter.
      - Noise budget of 99 uV (kT/C), 60 uV (OTA) and 45 uV (Cc restore).
      - model noise_in_uv with the Cc restore term (2 kT k / Cc) (gm10 /
        Gm)^2 ((Cs + Cp) / Cs)^2, at every corner.
-     - met: the Cc restore term is 30.1 to 39.5 uV and the total 108.0 to
-       136.1 uV on the extracted core at the five corners (datasheet section
+     - met: the Cc restore term is 31.7 to 42.1 uV and the total 108.8 to
+       138.0 uV on the extracted leaves at the five corners (datasheet section
        4.1)
    * - DR-12
      - A settling error read only at 40 ns is zero for a ringing response
@@ -147,7 +147,7 @@ schematic / extracted where both matter.
      - settle's sat_margin_mv at every corner with the device, its role and
        the instant in its log; mc_saturation; 30 seeds at ss_085C_1v71 and
        ff_000C_1v89 recorded (doc/records.rst sections 15 and 16).
-     - met: at least 82.1 / 83.2 mV at every corner; in 30 seeds 77.5 / 80.8 mV at ss_000C_1v71, 55.6 mV (NMOS cascode) at ss_085C_1v71 and 74.7 mV (NMOS tail) at ff_000C_1v89, extracted, every seed saturated; a_swing_db at least 65.6 / 64.8 dB
+     - partly: at least 82.1 / 83.1 mV at every corner; in 30 seeds 76.5 / 68.9 mV at ss_000C_1v71, 40.4 mV (NMOS cascode) at ss_085C_1v71 and 58.9 mV (NMOS tail) at ff_000C_1v89 on the extracted leaves, every seed saturated but ss_085C_1v71 below the 50 mV aimed at (signoff/pending, seed_margin_ss085); a_swing_db at least 65.6 / 64.8 dB
    * - R-2
      - Every corner, 40 ns into phi2: the output CM is 0.853 to 0.871 V at
        ss_000C_1v71 and 0.920 to 0.942 V at ff_000C_1v89 and follows the
@@ -161,7 +161,7 @@ schematic / extracted where both matter.
      - vocm_err_mv in dcgain, pm_diff and pm_cmfb and ivocm_ua in idd, at
        every corner in doc/records.rst; settle's output CM at each input CM
        in its log.
-     - met: output CM -3.9 to +2.9 / -2.3 to +5.3 mV from vocm at every corner and input CM; held operating points -0.4 to +1.0 / +1.4 to +2.9 mV; vocm pin -0.16 to +0.15 / -0.15 to +0.10 uA
+     - met: output CM -4.1 to +3.1 / -2.1 to +5.7 mV from vocm at every corner and input CM; held operating points -0.4 to +0.9 / +1.7 to +3.1 mV; vocm pin -0.16 to +0.15 / -0.72 to +0.14 uA
    * - R-3
      - The converter's gate injects about 9 mV on 0.3 V as it opens, so a
        read after it opens shows a gain about 5 % high.
@@ -203,9 +203,10 @@ schematic / extracted where both matter.
        1.10); model noise_in_uv at every corner with the Cp that it reads
        itself.
      - closed for noise: noise_in_g4 is met at every corner with the
-       extracted Cp (at most 136.1 uV, 110.9 to 138.7 uV on the schematic);
-       the 0.35 pF aim is not met (370.6 to 391.2 fF extracted) and stays in
-       signoff/pending (summing_node_cp)
+       extracted Cp of the three drawn leaves (at most 138.0 uV, 110.9 to
+       138.8 uV on the schematic); the 0.35 pF aim is not met (481.9 to
+       502.5 fF extracted, printed in CI as the stretch row summing_node_cp)
+       and stays in signoff/pending (summing_node_cp)
    * - R-7
      - model_agree compares the model's and the transistors' error from 40 ns
        on, where both sit at their floor, so a model whose Gm is far off
@@ -218,8 +219,9 @@ schematic / extracted where both matter.
        (doc/failures.rst 1.40); the transistors' slow tail is traced to the
        common mode and bias recovering from the slew (datasheet 4.2).
      - model at every corner, agree_01pct gated in signoff/hinro.toml.
-     - met: agree_01pct at most 0.0103 % on the extracted core and 0.0130 % on
-       the schematic at the five corners, 0.0071 % at the crossings (datasheet 4.2)
+     - met: agree_01pct at most 0.0092 % on the extracted leaves and 0.0140 %
+       on the schematic at the five corners, 0.0112 % at the crossings
+       (datasheet 4.2)
    * - R-8
      - The datasheet said that the units that do not flip go to vocm in
        phi2; the netlist joins each to its twin on the other side.
@@ -255,10 +257,10 @@ schematic / extracted where both matter.
      - servo_kick at the five corners; servo_gain changes the code 4 to 1
        and back in a clocked run and follows vcmb and the output CM.
      - servo_kick and servo_gain at the five corners (doc/records.rst).
-     - recorded: servo_kick undershoot at most 2.5 % (ss_000C_1v71) and
-       recovery in 14.7 to 22.0 ns; after a code change vcmb moves by at most
-       6 uV and the output CM is within 0.1 mV of its final level one period
-       later at every corner (extracted)
+     - recorded: servo_kick undershoot at most 3.0 % (ss_000C_1v71) and
+       recovery in 15.0 to 21.6 ns; after a code change vcmb moves by at most
+       4.7 uV and the output CM steps by 0.21 to 0.63 mV and recovers within
+       one period at every corner (extracted leaves)
    * - R-12
      - ss_085C_1v71_rclow: the MIM cells are 0.87 pF a side and the noise
        estimate read 161.7 uV against 150 uV.
@@ -268,8 +270,8 @@ schematic / extracted where both matter.
        Three recorded attempts at more Gm per microamp were not kept
        (doc/failures.rst 1.43).
      - every row at five corners; model noise terms at each.
-     - met: noise_in_g4 108.0 to 136.1 uV extracted and 110.9 to 138.7 uV on the
-       schematic at the five corners; 102.9 to 134.0 uV at the crossings
+     - met: noise_in_g4 108.8 to 138.0 uV extracted and 110.9 to 138.8 uV on
+       the schematic at the five corners; 104.2 to 136.2 uV at the crossings
    * - R-13
      - dcgain gave no value at ss_085C_1v71_rclow: its ramp stopped 10 ps in
        with "Timestep too small".
@@ -281,7 +283,9 @@ schematic / extracted where both matter.
      - dcgain, pm_diff, pm_cmfb and cp at the five corners and the three
        crossings on both netlists; model at the five corners and the
        crossings.
-     - met: every run converged (64 of 64 held-bench runs, and the model)
+     - met: every run of this revision's records converged (dcgain, pm_diff,
+       pm_cmfb and cp at the five corners on both netlists, dcgain, pm_diff
+       and pm_cmfb at the three crossings, and the model at all of them)
 
 2. Review of the servo CMFB
 ===========================
@@ -308,9 +312,9 @@ done with each:
        offset moves the CM by about the same at every corner.
      - 30 seeds of settle at ff_000C_1v89, output CM in the log
        (doc/records.rst section 16).
-     - recorded, not met in mismatch: the output CM reaches -13.0 to
-       +18.8 mV at ff_000C_1v89, beyond +-10 mV in 10 of 30 seeds (7 at
-       ss_085C_1v71, 3 at ss_000C_1v71); in signoff/pending
+     - recorded, not met in mismatch: the output CM reaches -6.7 to
+       +15.9 mV at ff_000C_1v89, beyond +-10 mV in 4 of 30 seeds (4 at
+       ss_085C_1v71, 1 at ss_000C_1v71); in signoff/pending
        (servo_offset_cm)
    * - A-2
      - From an arbitrary start the servo takes several periods to converge,
@@ -319,7 +323,7 @@ done with each:
      - settle starts from a settled sampling phase (phi1 high from time
        zero); startup judges the power-up from zero (doc/failures.rst 1.28).
      - startup at every corner; mc_saturation.
-     - met: startup at most 0.00042 / 0.00055 % FS; mc_saturation as DR-1
+     - met: startup at most 0.00041 / 0.00067 % FS; mc_saturation as DR-1
    * - A-3
      - The held benches give vcmb and the joined hold nodes no DC path of
        their own.
@@ -338,8 +342,8 @@ done with each:
        judged phi2 ("slewing margin"); no row reads it, as both pairs are
        steered there (DR-7).
      - settle at every corner and in the mismatch runs.
-     - met: the tails keep at least 84.0 / 87.4 mV at the five corners
-       while slewing, and 76.2 / 80.7 mV in 30 seeds at ss_000C_1v71
+     - met: the tails keep at least 74.0 / 87.5 mV at the five corners
+       while slewing, and 73.1 / 68.9 mV in 30 seeds at ss_000C_1v71
    * - A-5
      - A shared-OTA version has no tie phase in which the servo can compare.
      - minor

@@ -44,54 +44,66 @@ extracted.
 
 Every figure below is from doc/records.rst section 1, where `make records`
 (tools/records.py) ran each bench of the sign-off at its rows' five corners,
-once with the core's schematic and once with the core as drawn and
-extracted, which is what `signoff run signoff/hinro.toml` judges. The worst corner of the extracted
-core is named; the mismatch rows are the worst of 30 seeds at ss_000C_1v71.
-Noise and SFDR are estimates of the model (doc/datasheet.rst section 9),
-which takes its parameters from block simulations on the same netlists.
+once with every leaf from its netlist and once with the core, the sampling
+network and the clock generator as drawn and extracted, which is what
+`signoff run signoff/hinro.toml` judges. The worst corner of the extracted
+leaves is named; the mismatch rows are the worst of 30 seeds at
+ss_000C_1v71. Noise and SFDR are estimates of the model (doc/datasheet.rst
+section 9), which takes its parameters from block simulations on the same
+netlists.
 
-| row | limit | extracted core, worst | where | schematic core, worst |
+| row | limit | extracted leaves, worst | where | schematic leaves, worst |
 |---|---|---|---|---|
-| settle_g4, settling error at 40 to 47 ns | at most 0.1 % | 0.0043 % | ss_085C_1v71_rclow | 0.00188 % |
-| gain_err_g4, gain error at gain 4 | at most 1 % | 0.302 % | ss_085C_1v71_rclow | 0.237 % |
+| settle_g4, settling error at 40 to 47 ns | at most 0.1 % | 0.0044 % | ss_085C_1v71_rclow | 0.00187 % |
+| gain_err_g4, gain error at gain 4 | at most 1 % | 0.298 % | ss_085C_1v71_rclow | 0.235 % |
 | dc_gain, open-loop DC gain | at least 60 dB | 68.3 dB | ss_085C_1v71_rclow | 69.6 dB |
 | dc_gain_core (signoff/hinro_core.toml) | at least 60 dB | 68.3 dB | ss_085C_1v71_rclow | |
-| pm_diff_g1, differential loop at gain 1 | at least 60 deg | 72.7 deg | ff_000C_1v89 | 73.3 deg |
-| pm_cmfb, CMFB loop | at least 45 deg | 100 deg | ss_085C_1v71 | 94.9 deg |
-| mc_settle, 30 seeds at ss_000C_1v71 | at most 0.1 % | 0.00625 % | seed 11 | 0.00235 % |
-| mc_saturation, 30 seeds at ss_000C_1v71 | at least 0 mV | 80.8 mV | seed 18 | 77.5 mV |
-| noise_in_g4, model estimate | at most 150 uV | 136.1 uV | ss_085C_1v71_rclow | 138.7 uV |
-| model_agree, settling error from 40 ns | at most 0.02 % | 0.00122 % | ss_085C_1v71_rclow | 0.000414 % |
-| agree_01pct (project row), model at the 0.1 % instant | at most 0.02 % | 0.0103 % | ss_085C_1v71_rclow | 0.013 % |
-| sfdr_model (stretch), model | at least 66 dB | 83.6 dB | ss_085C_1v71_rclow | 83.8 dB |
-| idd_tt, supply current | at most 1.1 mA | 0.534 mA | tt_025C_1v80 | 0.530 mA |
-| function_tt | at most 1.5 % FS | 0.132 % | tt_025C_1v80 | 0.0922 % |
-| function, every corner | at most 1.5 % FS | 0.17 % | ss_085C_1v71_rclow | 0.127 % |
-| startup, 10th sample | at most 0.1 % FS | 0.000551 % | ss_000C_1v71 | 0.000417 % |
+| gain_err_g4_samp (signoff/hinro_samp.toml) | at most 1 % | 0.210 % | ss_085C_1v71 | |
+| function_clkgen (signoff/hinro_clkgen.toml) | at most 1.5 % FS | 0.114 % | ss_085C_1v71 | |
+| pm_diff_g1, differential loop at gain 1 | at least 60 deg | 73.8 deg | ff_000C_1v89 | 73.1 deg |
+| pm_cmfb, CMFB loop | at least 45 deg | 99.8 deg | ss_085C_1v71 | 95.3 deg |
+| mc_settle, 30 seeds at ss_000C_1v71 | at most 0.1 % | 0.00698 % | seed 19 | 0.00236 % |
+| mc_saturation, 30 seeds at ss_000C_1v71 | at least 0 mV | 68.9 mV | seed 19 | 76.5 mV |
+| noise_in_g4, model estimate | at most 150 uV | 138.0 uV | ss_085C_1v71_rclow | 138.8 uV |
+| model_agree, settling error from 40 ns | at most 0.02 % | 0.00109 % | ss_085C_1v71_rclow | 0.00042 % |
+| agree_01pct (project row), model at the 0.1 % instant | at most 0.02 % | 0.0092 % | ss_000C_1v71 | 0.014 % |
+| p1d_delay (project row), p1 to p1d | at least 0.5 ns | 1.08 ns | ff_000C_1v89 | 0.72 ns |
+| p2_gap (project row), p1d to p2 | at least 0.5 ns | 1.29 ns | ss_000C_1v71 | 1.88 ns |
+| summing_node_cp (project, stretch), per side | at most 350 fF | 502.5 fF | ss_000C_1v71 | 352.5 fF |
+| sfdr_model (stretch), model | at least 66 dB | 83.2 dB | ss_085C_1v71_rclow | 83.8 dB |
+| idd_tt, supply current | at most 1.1 mA | 0.541 mA | tt_025C_1v80 | 0.529 mA |
+| function_tt | at most 1.5 % FS | 0.122 % | tt_025C_1v80 | 0.093 % |
+| function, every corner | at most 1.5 % FS | 0.161 % | ss_085C_1v71_rclow | 0.127 % |
+| startup, 10th sample | at most 0.1 % FS | 0.00067 % | ss_000C_1v71 | 0.00041 % |
 | logic_bench, mismatches | 0 | 0 | Icarus | RTL |
 | logic_reset, unknown outputs | 0 | 0 | Icarus | RTL |
 | logic_setup, setup slack | at least 0 ns | 8.765 ns | slow | routed |
 | logic_hold, hold slack | at least 0 ns | 0.202 ns | fast | routed |
 | logic_route, routing violations | 0 | 0 | | routed |
 
-agree_01pct is a row of the project, not of the lock: the model's error at
-the instant the transistors reach 0.1 %, held to the specification's 0.02 %.
-The logic rows come from the Icarus testbench and the controller's OpenROAD
-flow (`signoff sim signoff/hinro.toml flow`), which CI runs, and
-dc_gain_core is the dcgain bench on the extracted core alone, as
-signoff/hinro_core.toml runs it. Every locked row is met at the five corners,
-the fifth (ss_085C_1v71_rclow) pairing 85 C with the kit's low MIM corner,
-where the sampling noise is largest. The core's DRC, LVS and extraction are
-clean, and its area is 15 450 um2 (doc/datasheet.rst section 7). The sampling
-network and the clock generator are not drawn yet, so their configurations
-stand open. signoff/pending also lists the design targets that are not met:
-the summing nodes' 371 to 391 fF of parasitic capacitance against 350 fF,
-the phase-2 output CM beyond +-10 mV in some mismatch seeds, Gm with the
-PMOS pair 1.20 to 1.22 times Gm without it against 1.35, and the 0.1 %
-instant at gain 4 of 23.9 ns at ss_085C_1v71 against 20 ns. The datasheet
-gives the noise terms and the converter's own kT/C, the model's agreement at
-the 1 % and 0.1 % instants, the gain read after the converter's switch opens
-and the Gm that the recycling pair adds (sections 4.1 to 4.4).
+agree_01pct, p1d_delay, p2_gap and summing_node_cp are rows of the project,
+not of the lock. The logic rows come from the Icarus testbench and the
+controller's OpenROAD flow (`signoff sim signoff/hinro.toml logic` and
+`flow` on this revision), which CI runs. dc_gain_core, gain_err_g4_samp and
+function_clkgen are the rows of the three drawn leaves' own configurations,
+each on its extracted leaf with the other leaves from their netlists, at the
+four corners of their locked files (`signoff run` of each on this revision).
+Every locked row is met at the five corners, the fifth
+(ss_085C_1v71_rclow) pairing 85 C with the kit's low MIM corner, where the
+sampling noise is largest. The three leaves are DRC and LVS clean and
+extracted; the core is 15 450 um2, the sampling network 12 064 um2 and the
+clock generator 1 102 um2 (doc/datasheet.rst section 7). The macro, which
+places them with the controller in one layout, is not drawn yet, so its
+configuration stands open. signoff/pending also lists the design targets that
+are not met: the summing nodes' 482 to 503 fF of parasitic capacitance
+against 350 fF, the phase-2 output CM beyond +-10 mV in some mismatch seeds,
+a least saturation margin of 40.4 mV in 30 seeds at ss_085C_1v71 against
+50 mV, Gm with the PMOS pair 1.20 to 1.22 times Gm without it against 1.35,
+the 0.1 % instant at gain 4 of 25.4 ns at ss_085C_1v71 against 20 ns, and
+the CI time. The datasheet gives the noise terms and the converter's own
+kT/C, the model's agreement at the 1 % and 0.1 % instants, the gain read
+after the converter's switch opens and the Gm that the recycling pair adds
+(sections 4.1 to 4.4).
 
 ## Tools
 
