@@ -42,7 +42,7 @@ layout: $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell)/$(cell).gds)
 define draw
 layout-$(1): $(LAYOUT)/$(1)/$(1).gds
 
-$(LAYOUT)/$(1)/$(1).gds: layout/$(1).tcl
+$(LAYOUT)/$(1)/$(1).gds: layout/$(1).tcl layout/geometry.tcl
 	rm -rf $(LAYOUT)/$(1)
 	mkdir -p $(LAYOUT)/$(1)
 	cd $(LAYOUT)/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(1).tcl </dev/null

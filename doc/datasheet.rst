@@ -710,12 +710,39 @@ The output is read while the converter switch is still closed, because the
 charge that switch injects as it opens belongs to the converter's own
 sampling (section 4.3).
 
-CI runs the four configurations side by side (``make check``). On a clean
-clone with 8 cores, ``bash .ci/run`` spent 2245 s in ``make check``:
-signoff/hinro.toml took 1747 s for its rows and 496 s for its faults,
-signoff/hinro_core.toml 384 s, signoff/hinro_clkgen.toml 326 s and
-signoff/hinro_samp.toml 189 s, the last three beside the first. This is over
-the 35 minutes aimed at and stands in signoff/pending.
+CI runs the five configurations side by side (``make check``). On a clean
+clone of the tree with the three leaves drawn (5cbda76) beside shared/, with
+8 cores and an empty HOME, ``bash .ci/run`` took 34 min 32 s and 206
+CPU-minutes (204 min user, 2 min sys), 2060 s of it in ``make check``. The
+table below gives each configuration's checks and times in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Checks (s)
+     - Verdict
+   * - signoff/hinro.toml
+     - spec 1425 (21 of 21 items), faults 632 (3 of 3 caught)
+     - SIGNOFF PASS
+   * - signoff/hinro_core.toml
+     - drc 26, lvs 9, pex 8, spec 250, faults 10 (1 of 1)
+     - SIGNOFF PASS
+   * - signoff/hinro_samp.toml
+     - drc 17, lvs 3, pex 3, spec 157
+     - SIGNOFF PASS
+   * - signoff/hinro_clkgen.toml
+     - drc 12, lvs 3, pex 3, spec 218
+     - SIGNOFF PASS
+   * - signoff/hinro_pga.toml
+     - spec 191 (the settling row on the leaves' netlists)
+     - SIGNOFF OPEN
+
+signoff/hinro.toml sets the wall time: its 35 settle runs (five corners and
+30 seeds) and the model's five runs take most of it. KLU on the settle,
+func, gain and idd transients brought its spec from 1747 s with the core
+alone drawn to 1425 s with all three leaves drawn. A machine with two cores
+would need about 103 minutes for the same CPU time, within the 120 allowed.
 
 Four planted faults are run by the sign-off, each on a copy of the tree. The
 two in the sampling network are slips in its layout script, which the copy

@@ -435,5 +435,6 @@ gives what this revision holds for each.
        time of each configuration recorded.
      - .ci/run on a clean clone, timed per configuration (doc/datasheet.rst
        section 6).
-     - partly: the flow still runs in the flow bench; the macro is not
-       drawn
+     - partly: ``bash .ci/run`` took 34 min 32 s and 206 CPU-minutes on a
+       clean clone with the three leaves drawn (datasheet section 6); the
+       flow still runs in the flow bench; the macro is not drawn

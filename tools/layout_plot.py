@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# layout_plot.py - PNG of the drawn core from its GDS
+# layout_plot.py - PNG of a drawn cell from its GDS
 # ----------------------------------------------------------------------------
 
 # KLayout runs this with -zz and passes gds, png and layers through -rd.

@@ -45,7 +45,7 @@ def settle_plot():
         error = np.abs(out[inside] - final) / settle.STEP_OUT * 100
         lower.semilogy((time[inside] - start) * 1e9, np.maximum(error, 1e-6), label=f"input CM {cm:.2f} V")
     upper.set_ylabel("converter input, differential (V)")
-    upper.set_title(f"signoff run, settle bench, gain 4, -FS to +FS, extracted core, {CORNER}", fontsize=9)
+    upper.set_title(f"signoff run, settle bench, gain 4, -FS to +FS, extracted leaves, {CORNER}", fontsize=9)
     lower.axhline(0.1, color="k", linestyle="--", linewidth=0.8)
     lower.axvspan(40, 47, color="0.9")
     lower.set_xlabel("time from phi2 rise (ns)")
@@ -66,7 +66,7 @@ def loop_plot():
     upper.semilogx(frequency, waves["magnitude"])
     upper.axhline(0, color="k", linewidth=0.8)
     upper.set_ylabel("loop gain (dB)")
-    upper.set_title(f"signoff run, pm_diff bench, gain 1, converter load, extracted core, {CORNER}", fontsize=9)
+    upper.set_title(f"signoff run, pm_diff bench, gain 1, converter load, extracted leaves, {CORNER}", fontsize=9)
     lower.semilogx(frequency, waves["phase"])
     lower.axhline(-180, color="k", linewidth=0.8)
     lower.set_ylabel("phase (deg)")
@@ -81,7 +81,7 @@ def loop_plot():
 # Model
 # ============================================================================
 
-MODEL_TITLE = "{run}, model bench, gain 4, extracted core, " + CORNER
+MODEL_TITLE = "{run}, model bench, gain 4, extracted leaves, " + CORNER
 
 
 def model_run(runs, name):
