@@ -714,7 +714,11 @@ CI runs the five configurations side by side (``make check``). On a clean
 clone of the tree with the three leaves drawn (5cbda76) beside shared/, with
 8 cores and an empty HOME, ``bash .ci/run`` took 34 min 32 s and 206
 CPU-minutes (204 min user, 2 min sys), 2060 s of it in ``make check``. The
-table below gives each configuration's checks and times in that run.
+table below gives each configuration's checks and times in that run. A second
+clean run on d695a59, whose circuits, benches and configurations are the
+same, took 37 min 20 s and 224 CPU-minutes (make check 2230 s, hinro spec
+1600 s and faults 627 s), so the 35 minutes aimed at is not met reliably and
+stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -742,7 +746,8 @@ signoff/hinro.toml sets the wall time: its 35 settle runs (five corners and
 30 seeds) and the model's five runs take most of it. KLU on the settle,
 func, gain and idd transients brought its spec from 1747 s with the core
 alone drawn to 1425 s with all three leaves drawn. A machine with two cores
-would need about 103 minutes for the same CPU time, within the 120 allowed.
+would need about 103 to 112 minutes for the same CPU time, within the 120
+allowed.
 
 Four planted faults are run by the sign-off, each on a copy of the tree. The
 two in the sampling network are slips in its layout script, which the copy

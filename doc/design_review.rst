@@ -435,6 +435,7 @@ gives what this revision holds for each.
        time of each configuration recorded.
      - .ci/run on a clean clone, timed per configuration (doc/datasheet.rst
        section 6).
-     - partly: ``bash .ci/run`` took 34 min 32 s and 206 CPU-minutes on a
-       clean clone with the three leaves drawn (datasheet section 6); the
-       flow still runs in the flow bench; the macro is not drawn
+     - partly: ``bash .ci/run`` took 34 min 32 s and 37 min 20 s (206 and
+       224 CPU-minutes) in two clean runs with the three leaves drawn
+       (datasheet section 6, signoff/pending ci_time); the flow still runs in
+       the flow bench; the macro is not drawn

@@ -99,8 +99,8 @@ are not met: the summing nodes' 482 to 503 fF of parasitic capacitance
 against 350 fF, the phase-2 output CM beyond +-10 mV in some mismatch seeds,
 a least saturation margin of 40.4 mV in 30 seeds at ss_085C_1v71 against
 50 mV, Gm with the PMOS pair 1.20 to 1.22 times Gm without it against 1.35,
-and the 0.1 % instant at gain 4 of 25.4 ns at ss_085C_1v71 against 20 ns.
-The datasheet gives the noise terms and the converter's own
+the 0.1 % instant at gain 4 of 25.4 ns at ss_085C_1v71 against 20 ns, and
+the CI time, 34.5 to 37.3 minutes against 35. The datasheet gives the noise terms and the converter's own
 kT/C, the model's agreement at the 1 % and 0.1 % instants, the gain read
 after the converter's switch opens and the Gm that the recycling pair adds
 (sections 4.1 to 4.4).
