@@ -49,7 +49,8 @@ The top level hinro_pga has the pins below.
      - 20 uA bias current, sunk by the amplifier
    * - phi1, phi2
      - input
-     - non-overlapping sampling and amplification clocks, 10 MHz
+     - non-overlapping sampling and amplification clocks, 10 MHz,
+       running without a stop
    * - g1, g0
      - input
      - gain code
@@ -572,10 +573,12 @@ while the outputs sit at vocm, so the sense capacitors start every phi2 with
 the charge that holds the CM. vcmb itself is not made by a replica: the servo
 compares the outputs' average with vocm during p1 and integrates vcmb until
 the ties carry no current, so neither a bias error nor mismatch between the
-load halves reaches the vocm pin or the phase-2 CM. The ties' 2.3 kOhm of
-poly makes the servo's own offset move the CM by about the same at every
-corner. Joining the hold units across the sides in phi2 cuts the summing
-nodes' move with the input CM to a quarter at gain 4.
+load halves reaches the vocm pin or the phase-2 CM. Outside phi1 the servo's
+sense gate sits on vocm, so its loop is open. If the clocks stop outside
+phi1, vcmb drifts, and after a long stop the first samples are wrong. The
+ties' 2.3 kOhm of poly makes the servo's own offset move the CM by about the
+same at every corner. Joining the hold units across the sides in phi2 cuts
+the summing nodes' move with the input CM to a quarter at gain 4.
 
 6. Verification
 ===============

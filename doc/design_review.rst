@@ -7,7 +7,7 @@ Hinro design review findings
 
 The architecture of the amplifier was reviewed before design (DR-1 to DR-12),
 the first whole circuit after it (R-1 to R-6), the servo CMFB and the joined
-hold units that came out of R-2 after that (A-1 to A-5, section 2), and the
+hold units that came out of R-2 after that (A-1 to A-6, section 2), and the
 signed-off amplifier with its core drawn (R-7 to R-13). The findings of the
 review of the fifth corner and of the plan for the drawn macro (R-14 to R-20)
 are in section 3.
@@ -350,6 +350,13 @@ done with each:
      - In that version, a replica with a servo trim in a calibration phase.
      - Not run: the version is not built.
      - open
+   * - A-6
+     - Clocks stopped long outside phi1: the servo's loop is open, vcmb
+       drifts, and the first samples after the stop are wrong.
+     - minor
+     - Datasheet sections 2 and 5: the clocks run without a stop.
+     - None: no bench stops the clocks.
+     - documented, not run
 
 3. Review of the fifth corner and of the plan for the drawn macro
 =================================================================
