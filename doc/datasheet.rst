@@ -721,7 +721,11 @@ table below gives each configuration's checks and times in that run. A second
 clean run on d695a59, whose circuits, benches and configurations are the
 same, took 37 min 20 s and 224 CPU-minutes (make check 2230 s, hinro spec
 1600 s and faults 627 s), so the 35 minutes aimed at is not met reliably and
-stands in signoff/pending.
+stands in signoff/pending. A third clean run, on 111f9c2 with the same
+circuits, benches and configurations, took 91 min 17 s and 548 CPU-minutes
+(make check 5445 s, hinro spec 3887 s and faults 1553 s) on a machine on
+which every check ran 2.3 to 2.9 times longer than in the table, KLayout's
+DRC of each leaf included (61, 39 and 31 s against 26, 17 and 12 s).
 
 .. list-table::
    :header-rows: 1
@@ -749,8 +753,9 @@ signoff/hinro.toml sets the wall time: its 35 settle runs (five corners and
 30 seeds) and the model's five runs take most of it. KLU on the settle,
 func, gain and idd transients brought its spec from 1747 s with the core
 alone drawn to 1425 s with all three leaves drawn. A machine with two cores
-would need about 103 to 112 minutes for the same CPU time, within the 120
-allowed.
+as fast as that of the first two runs would need about 103 to 112 minutes
+for the same CPU time, within the 120 allowed; at the speed of the third run
+it would need about 270 minutes.
 
 Four planted faults are run by the sign-off, each on a copy of the tree. The
 two in the sampling network are slips in its layout script, which the copy
