@@ -724,8 +724,9 @@ same, took 37 min 20 s and 224 CPU-minutes (make check 2230 s, hinro spec
 stands in signoff/pending. A third clean run, on 111f9c2 with the same
 circuits, benches and configurations, took 91 min 17 s and 548 CPU-minutes
 (make check 5445 s, hinro spec 3887 s and faults 1553 s) on a machine on
-which every check ran 2.3 to 2.9 times longer than in the table, KLayout's
-DRC of each leaf included (61, 39 and 31 s against 26, 17 and 12 s).
+which every check of 12 s or more in the table ran 2.3 to 2.9 times longer,
+KLayout's DRC of each leaf included (61, 39 and 31 s against 26, 17 and
+12 s), and the shorter LVS, extraction and fault checks 1.7 to 2 times.
 
 .. list-table::
    :header-rows: 1

@@ -444,6 +444,7 @@ gives what this revision holds for each.
        section 6).
      - partly: ``bash .ci/run`` took 34 min 32 s and 37 min 20 s (206 and
        224 CPU-minutes) in two clean runs with the three leaves drawn, and
-       91 min 17 s (548 CPU-minutes) in a third on a machine 2.3 to 2.9
-       times slower (datasheet section 6, signoff/pending ci_time); the
+       91 min 17 s (548 CPU-minutes) in a third on a machine on which the
+       checks ran 1.7 to 2.9 times longer (datasheet section 6,
+       signoff/pending ci_time); the
        flow still runs in the flow bench; the macro is not drawn
